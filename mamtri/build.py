@@ -1,0 +1,48 @@
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+from mamtri import cells, kit, primitives, schematic
+
+BLOCKS = {
+    "idac_unit": cells.idac_unit,
+    "npn_quad": primitives.npn_quad,
+    "rppd_resistor": primitives.rppd_resistor,
+    "switch_triple": primitives.switch_triple,
+    "cascode_triple": primitives.cascode_triple,
+}
+
+
+def write_gds(block, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_all_cells = False
+    options.add_cell(block.cell.cell_index())
+    block.canvas.layout.write(path, options)
+
+
+def build(names, folder):
+    for sub in ("gds", "spice"):
+        os.makedirs(os.path.join(folder, sub), exist_ok=True)
+    for name in names:
+        if name not in BLOCKS:
+            raise SystemExit(f"mamtri.build: unknown block {name!r}; blocks are {', '.join(BLOCKS)}")
+        layout = kit.new_layout()
+        block = BLOCKS[name](layout)
+        write_gds(block, os.path.join(folder, "gds", f"{name}.gds"))
+        schematic.write_spice(block.module, os.path.join(folder, "spice", f"{name}.spice"))
+        print(f"mamtri.build: {name} {block.box[2] - block.box[0]:.2f} x {block.box[3] - block.box[1]:.2f} um")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mamtri.build")
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
+    parser.add_argument("--out", default="build")
+    arguments = parser.parse_args(argv)
+    build(arguments.blocks, arguments.out)
+
+
+if __name__ == "__main__":
+    main()

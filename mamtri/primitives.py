@@ -1,0 +1,250 @@
+from dataclasses import dataclass, field
+
+from mamtri import kit
+from mamtri import schematic
+from mamtri.draw import Canvas, DrawError, bbox
+
+
+@dataclass
+class Block:
+    name: str
+    module: object
+    canvas: Canvas
+    ports: list
+    anchors: dict = field(default_factory=dict)  # named boxes (um) that the level above wires to
+
+    @property
+    def cell(self):
+        return self.canvas.cell
+
+    @property
+    def box(self):
+        return bbox(self.cell)
+
+
+def moved(box, x, y):
+    return (round(box[0] + x, 3), round(box[1] + y, 3), round(box[2] + x, 3), round(box[3] + y, 3))
+
+
+# NPN QUAD
+NPN_PITCH_X = 6.6  # PCell substrate rings 0.3 um apart
+NPN_RING = (-3.35, -3.33, 3.35, 3.78)  # pSD ring of one Nx=1 device
+NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
+NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
+NPN_EMITTER = (-0.925, -0.785, 0.925, 0.77)  # metal2
+
+
+def npn_quad(layout, name="npn_quad", labels=True):
+    """Four npn13G2 (Nx = 1) in one row, one dummy at each end, inside a p-tap ring."""
+    ports = ["C", "B", "E", "VSS"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    device = kit.pcell(layout, "npn13G2", Nx=1)
+    slots = ["dummy", "A", "A", "A", "A", "dummy"]
+
+    # DEVICES
+    centres = [round(index * NPN_PITCH_X, 3) for index in range(len(slots))]
+    for index, (slot, x) in enumerate(zip(slots, centres)):
+        canvas.place(device, x, 0.0)
+        if slot == "dummy":
+            schematic.add(module, f"qd{index}", schematic.npn13g2(), c="VSS", b="VSS", e="VSS", bn="VSS")
+        else:
+            schematic.add(module, f"q{index}", schematic.npn13g2(), c="C", b="B", e="E", bn="VSS")
+
+    # RING
+    inner = (round(NPN_RING[0] - 0.5, 3), -5.1, round(centres[-1] + NPN_RING[2] + 0.5, 3), 5.0)
+    ring = canvas.ring(*inner)
+
+    # BUSES
+    active = [x for slot, x in zip(slots, centres) if slot != "dummy"]
+    left, right = round(active[0] - 1.0, 3), round(active[-1] + 1.0, 3)
+    collector_bus = canvas.rect("metal2", left, 4.1, right, 4.6)
+    base_bus = canvas.rect("metal2", left, -4.7, right, -4.2)
+    emitter_bus = canvas.rect("metal3", left, -0.5, right, 0.5)
+    for x in active:
+        canvas.rect("metal1", round(x - 0.25, 3), NPN_COLLECTOR[1], round(x + 0.25, 3), 4.6)
+        canvas.stack(round(x - 0.25, 3), 4.1, round(x + 0.25, 3), 4.6, "metal1", "metal2")
+        canvas.rect("metal1", round(x - 0.25, 3), -4.7, round(x + 0.25, 3), NPN_BASE[3])
+        canvas.stack(round(x - 0.25, 3), -4.7, round(x + 0.25, 3), -4.2, "metal1", "metal2")
+        canvas.stack(round(x - 0.5, 3), -0.5, round(x + 0.5, 3), 0.5, "metal2", "metal3")
+
+    # DUMMIES TO THE RING
+    for slot, x in zip(slots, centres):
+        if slot == "dummy":
+            canvas.rect("metal1", round(x - 0.3, 3), inner[1] - 0.1, round(x + 0.3, 3), inner[3] + 0.1)
+
+    if labels:
+        canvas.label("C", "metal2", collector_bus)
+        canvas.label("B", "metal2", base_bus)
+        canvas.label("E", "metal3", emitter_bus)
+        canvas.label("VSS", "metal1", (round(ring[0] + 0.02, 3), round(ring[1] + 0.02, 3), round(inner[0] - 0.02, 3), round(ring[3] - 0.02, 3)))
+    anchors = {"C": collector_bus, "B": base_bus, "E": emitter_bus, "ring": ring, "inner": inner}
+    return Block(name, module, canvas, ports, anchors)
+
+
+# RPPD SEGMENTS
+RPPD_HEAD = 0.61  # PCell implant and EXTBlock beyond the body at each end
+RPPD_GAP = 1.0  # poly to poly between segments
+
+
+def rppd_resistor(layout, name="rppd_resistor", segments=10, width=2.0, length=11.6, labels=True):
+    """One resistor of equal rppd segments in series, one dummy segment at each end, inside a p-tap ring."""
+    if segments < 2 or segments % 2:
+        raise DrawError(f"rppd_resistor needs an even number of segments, got {segments}")
+    ports = ["PLUS", "MINUS", "VSS"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    device = kit.pcell(layout, "rppd", w=f"{width}u", l=f"{length}u")
+    pitch = round(width + RPPD_GAP, 3)
+
+    # SEGMENTS
+    slots = ["dummy"] + ["live"] * segments + ["dummy"]
+    lefts = [round(index * pitch, 3) for index in range(len(slots))]
+    for x in lefts:
+        canvas.place(device, x, 0.0)
+    bottom_head = (0.02, -0.43, round(width - 0.02, 3), -0.13)
+    top_head = (0.02, round(length + 0.13, 3), round(width - 0.02, 3), round(length + 0.43, 3))
+
+    # RING
+    inner = (-1.2, -1.5, round(lefts[-1] + width + 1.2, 3), round(length + 1.5, 3))
+    ring = canvas.ring(*inner)
+
+    # SERIES JOINTS
+    live = [x for slot, x in zip(slots, lefts) if slot == "live"]
+    nets = ["PLUS"] + [f"n{index}" for index in range(1, segments)] + ["MINUS"]
+    for index, x in enumerate(live):
+        schematic.add(module, f"r{index}", schematic.rppd(width, length), p=nets[index], n=nets[index + 1], b="VSS")
+        if index + 1 < len(live):
+            head = top_head if index % 2 == 0 else bottom_head
+            canvas.rect("metal1", round(x + head[0], 3), head[1], round(live[index + 1] + head[2], 3), head[3])
+
+    # TERMINALS
+    plus = moved((0.3, -0.43, round(width - 0.3, 3), -0.13), live[0], 0)
+    minus = moved((0.3, -0.43, round(width - 0.3, 3), -0.13), live[-1], 0)
+    for box in (plus, minus):
+        canvas.stack(*box, "metal1", "metal2")
+
+    # DUMMIES TO THE RING
+    for index, (slot, x) in enumerate(zip(slots, lefts)):
+        if slot == "dummy":
+            schematic.add(module, f"rd{index}", schematic.rppd(width, length), p="VSS", n="VSS", b="VSS")
+            canvas.rect("metal1", round(x + 0.5, 3), round(inner[1] - 0.1, 3), round(x + width - 0.5, 3), -0.13)
+            canvas.rect("metal1", round(x + 0.5, 3), round(length + 0.13, 3), round(x + width - 0.5, 3), round(inner[3] + 0.1, 3))
+
+    if labels:
+        canvas.label("PLUS", "metal2", plus)
+        canvas.label("MINUS", "metal2", minus)
+        canvas.label("VSS", "metal1", (round(ring[0] + 0.02, 3), round(ring[1] + 0.02, 3), round(inner[0] - 0.02, 3), round(ring[3] - 0.02, 3)))
+    anchors = {"PLUS": plus, "MINUS": minus, "ring": ring, "inner": inner}
+    return Block(name, module, canvas, ports, anchors)
+
+
+# SWITCH AND CASCODE COLUMNS
+COLUMN_PITCH = 3.0
+CASCODE_SHIFT = 0.51  # hv source strip sits right above the switch's upper strip
+CASCODE_RISE = 3.6  # hv device origin above the switch origin
+PATHS = ["P", "N", "Z"]
+OUTPUTS = ["OUTP", "OUTN", "DUMP"]
+UPPER = ["UPP", "UPN", "UPZ"]
+CONTROLS = ["SWP_N", "SWN_N", "SWZ_N"]
+
+
+def gate_contact(canvas, centre, bottom, length):
+    """Poly pad below a gate ending at y = bottom, with Cont, metal1 and a via1 to metal2."""
+    half = max(0.15, round(length / 2, 3))
+    canvas.rect("gatpoly", round(centre - half, 3), round(bottom - 0.30, 3), round(centre + half, 3), bottom)
+    canvas.cuts("cont", round(centre - 0.08, 3), round(bottom - 0.23, 3), round(centre + 0.08, 3), round(bottom - 0.07, 3))
+    return canvas.stack(round(centre - 0.15, 3), round(bottom - 0.30, 3), round(centre + 0.15, 3), bottom, "metal1", "metal2")
+
+
+def strip_landing(canvas, centre, y):
+    """Metal1 widened around a source or drain strip so a via1 can land, joined to metal2."""
+    return canvas.stack(round(centre - 0.145, 3), round(y - 0.145, 3), round(centre + 0.145, 3), round(y + 0.145, 3), "metal1", "metal2")
+
+
+def switch_triple(layout, name="switch_triple", width=2.0, length=0.13, labels=True):
+    """Three sg13_lv_pmos switches sharing their collector-side strip, in one n-well tied to VSW."""
+    ports = ["COL"] + UPPER + CONTROLS + ["VSW"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    device = kit.pcell(layout, "pmos", w=f"{width}u", l=f"{length}u", ng="1")
+    gate_centre = round(0.34 + length / 2, 3)
+    upper_strip = round(0.34 + length + 0.11 + 0.08, 3)
+    lower_strip = 0.15
+
+    # DEVICES
+    origins = [round(index * COLUMN_PITCH, 3) for index in range(3)]
+    controls, uppers = [], []
+    for index, x in enumerate(origins):
+        canvas.place(device, x, 0.0)
+        schematic.add(module, f"m{PATHS[index].lower()}", schematic.lv_pmos(width, length), d=UPPER[index], g=CONTROLS[index], s="COL", b="VSW")
+        pad = gate_contact(canvas, round(x + gate_centre, 3), -0.18, length)
+        controls.append(canvas.rect("metal2", pad[0], -2.6, pad[2], pad[3]))
+        strip = round(x + upper_strip, 3)
+        uppers.append(canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3)))
+
+    # COLLECTOR BAR
+    for x in origins:
+        strip_landing(canvas, round(x + lower_strip, 3), round(width / 2, 3))
+    collector = canvas.rect("metal2", round(origins[0] - 0.6, 3), round(width / 2 - 0.145, 3), round(origins[-1] + 3.2, 3), round(width / 2 + 0.145, 3))
+
+    # WELL AND TIE
+    tie = (-0.6, -1.6, round(origins[-1] + 1.4, 3), -1.1)
+    canvas.tap(*tie, kind="n")
+    canvas.rect("nwell", -1.0, -2.0, round(origins[-1] + 1.8, 3), round(width + 0.31, 3))
+
+    if labels:
+        canvas.label("COL", "metal2", collector)
+        for index in range(3):
+            canvas.label(UPPER[index], "metal1", (uppers[index][0], round(width + 0.2, 3), uppers[index][2], uppers[index][3]))
+            canvas.label(CONTROLS[index], "metal2", (controls[index][0], -2.6, controls[index][2], -2.2))
+        canvas.label("VSW", "metal1", (round(tie[0] + 0.02, 3), round(tie[1] + 0.02, 3), round(tie[2] - 0.02, 3), round(tie[3] - 0.02, 3)))
+    anchors = {"COL": collector, "tie": tie}
+    for index in range(3):
+        anchors[UPPER[index]] = uppers[index]
+        anchors[CONTROLS[index]] = controls[index]
+    return Block(name, module, canvas, ports, anchors)
+
+
+def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, labels=True, taps=True):
+    """Three sg13_hv_nmos cascodes with one gate line, placed to sit over a switch_triple."""
+    ports = OUTPUTS + UPPER + ["VCAS", "VSS"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    device = kit.pcell(layout, "nmosHV", w=f"{width}u", l=f"{length}u", ng="1")
+    gate_centre = round(0.34 + length / 2, 3)
+    drain_strip = round(0.34 + length + 0.11 + 0.08, 3)
+
+    # DEVICES
+    origins = [round(index * COLUMN_PITCH + CASCODE_SHIFT, 3) for index in range(3)]
+    outputs, sources, pads = [], [], []
+    for index, x in enumerate(origins):
+        canvas.place(device, x, 0.0)
+        schematic.add(module, f"mc{PATHS[index].lower()}", schematic.hv_nmos(width, length), d=OUTPUTS[index], g="VCAS", s=UPPER[index], b="VSS")
+        pads.append(gate_contact(canvas, round(x + gate_centre, 3), -0.18, length))
+        sources.append(canvas.rect("metal1", round(x + 0.07, 3), -1.0, round(x + 0.23, 3), 1.0))
+        strip = round(x + drain_strip, 3)
+        canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3))
+        landing = strip_landing(canvas, strip, round(width + 0.45, 3))
+        outputs.append(canvas.rect("metal2", landing[0], landing[1], landing[2], round(width + 2.0, 3)))
+    gate_bar = canvas.rect("metal2", round(origins[0] - 1.2, 3), pads[0][1], round(origins[-1] + 2.1, 3), pads[0][3])
+    canvas.rect("thickgateox", round(origins[0] - 0.27, 3), -0.52, round(origins[-1] + length + 0.95, 3), round(width + 0.52, 3))
+
+    # SUBSTRATE TIES
+    if taps:
+        left = (round(origins[0] - 2.2, 3), -0.5, round(origins[0] - 1.7, 3), round(width + 0.5, 3))
+        right = (round(origins[-1] + length + 1.95, 3), -0.5, round(origins[-1] + length + 2.45, 3), round(width + 0.5, 3))
+        canvas.tap(*left, kind="p")
+        canvas.tap(*right, kind="p")
+    if labels:
+        for index in range(3):
+            canvas.label(OUTPUTS[index], "metal2", (outputs[index][0], round(width + 1.6, 3), outputs[index][2], outputs[index][3]))
+            canvas.label(UPPER[index], "metal1", (sources[index][0], -1.0, sources[index][2], -0.6))
+        canvas.label("VCAS", "metal2", (gate_bar[0], gate_bar[1], round(gate_bar[0] + 0.4, 3), gate_bar[3]))
+        if taps:
+            canvas.label("VSS", "metal1", (round(left[0] + 0.02, 3), round(left[1] + 0.02, 3), round(left[2] - 0.02, 3), round(left[3] - 0.02, 3)))
+    anchors = {"VCAS": gate_bar}
+    for index in range(3):
+        anchors[OUTPUTS[index]] = outputs[index]
+        anchors[UPPER[index]] = sources[index]
+    return Block(name, module, canvas, ports, anchors)

@@ -1,0 +1,113 @@
+import io
+from collections import Counter
+
+import hdl21 as h
+import klayout.db as db
+import pytest
+
+from mamtri import build, kit, primitives
+from mamtri.draw import DrawError, dbu
+
+PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSW", "VSS"]
+METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3"}
+
+
+def netlist(module):
+    stream = io.StringIO()
+    h.netlist(module, stream, fmt="spice")
+    return stream.getvalue()
+
+
+def devices(text):
+    """Kit devices of every subcircuit body, keyed by model name."""
+    count = Counter()
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("x") and index + 2 < len(lines):
+            model = lines[index + 2].lstrip("+ ").strip()
+            count[model] += 1
+    return count
+
+
+def labels(block):
+    found = {}
+    layout = block.canvas.layout
+    for (number, datatype), metal in METALS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in block.cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = metal
+    return found
+
+
+def test_unit_ports_in_plan_order(unit):
+    assert [port.name for port in unit.module.ports.values()] == PLAN_PORTS
+    assert unit.ports == PLAN_PORTS
+
+
+def test_every_unit_port_labelled_on_metal_in_top_cell(unit):
+    assert sorted(labels(unit)) == sorted(PLAN_PORTS)
+
+
+def test_unit_devices(unit):
+    text = netlist(unit.module)
+    assert "npn_quad" in text and "rppd_resistor" not in text
+    flat = Counter()
+    per_module = {}
+    for block in text.split(".SUBCKT ")[1:]:
+        name = block.split()[0]
+        per_module[name] = devices(block)
+    assert per_module["idac_unit_npn_quad"]["npn13G2"] == 6
+    assert per_module["idac_unit_rppd"]["rppd"] == 12
+    assert per_module["idac_unit_switches"]["sg13_lv_pmos"] == 3
+    assert per_module["idac_unit_cascodes"]["sg13_hv_nmos"] == 3
+    assert per_module["idac_unit"]["idac_unit_npn_quad"] == 3
+    assert not flat
+
+
+def test_twelve_live_npn_and_dummies_tied_low(blocks):
+    lines = netlist(blocks["npn_quad"].module).splitlines()
+    nets = Counter(lines[index + 1].strip() for index, line in enumerate(lines) if line.startswith("xq"))
+    assert nets == {"+ C B E VSS": 4, "+ VSS VSS VSS VSS": 2}
+
+
+def test_primitive_ports_labelled(blocks):
+    for block in blocks.values():
+        assert sorted(labels(block)) == sorted(block.ports), block.name
+
+
+def test_output_paths_identical(unit):
+    layout = unit.canvas.layout
+    x, y = 21.0, 29.6
+    windows = []
+    for index in range(3):
+        left = x + index * primitives.COLUMN_PITCH - 0.4
+        windows.append(db.Box(dbu(round(left, 3)), dbu(round(y - 1.0, 3)), dbu(round(left + 2.6, 3)), dbu(round(y + 8.0, 3))))
+    for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2"):
+        shapes = db.Region(unit.cell.begin_shapes_rec(kit.layer(layout, name)))
+        shapes.merge()
+        first = (shapes & db.Region(windows[0])).moved(-windows[0].left, 0)
+        for window in windows[1:]:
+            other = (shapes & db.Region(window)).moved(-window.left, 0)
+            assert (first ^ other).is_empty(), name
+
+
+def test_odd_segment_count_is_refused():
+    with pytest.raises(DrawError, match="even"):
+        primitives.rppd_resistor(kit.new_layout(), segments=9)
+
+
+def test_unknown_block_is_refused(tmp_path):
+    with pytest.raises(SystemExit, match="noblock"):
+        build.build(["noblock"], str(tmp_path))
+
+
+def test_build_writes_views(tmp_path):
+    build.build(["switch_triple"], str(tmp_path))
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "switch_triple.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["switch_triple"]
+    text = (tmp_path / "spice" / "switch_triple.spice").read_text()
+    assert ".SUBCKT switch_triple" in text and "w='2u' l='0.13u'" in text
