@@ -4,7 +4,8 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := signoff/idac_unit.toml
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all views test pytest signoff clean study-unit-op study-dump-feed
+PDK_ROOT ?= /opt/pdk
 
 all: views
 
@@ -29,3 +30,14 @@ signoff: views
 
 clean:
 	rm -rf build
+
+# STUDIES
+study-unit-op: views
+	signoff extract signoff/idac_unit.toml idac_unit
+	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/unit_op.cir | tee unit_op.log
+
+study-dump-feed: views
+	signoff extract signoff/idac_unit.toml idac_unit
+	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/dump_feed.cir | tee dump_feed.log

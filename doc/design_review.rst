@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and each finding was shown with a hand calculation or a schematic run with an ideal bias. The first table keeps those findings as the document "Design review of the plan" gives them, with the fix that the plan took and the test or run that covers it in this repository. A second set of cases came later from reading the plan and the specification, and the second table keeps those that held for the plan.
+
+"Open" in the last column means that the covering bench or part is not written yet. Every open item stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Array at ss_hot, all 20 cells in 0: 0.26 uA to 0.48 uA into OUTP (1.3% to 2.4% of a unit), because the off node floats to 1.22 V to 1.42 V, above a 1.08 V gate
+     - serious
+     - Switch gates swing VSS to VSW, about 0.3 V above the highest off node. Array row measured with every cell in 0; unit-cell row 0.01%
+     - Open: states bench at ss_hot and ss_cold (idac_unit:spec:zero_state). The drawn switches take their off level and their n-well from the VSW port
+   * - 2
+     - Array at ss_hot, one cell in +1 and 19 in 0: Rout 5.7 MOhm, 4.3 MOhm with VCAS 25 mV high
+     - serious
+     - Leakage fix of finding 1; rout row measured with one cell on and 19 off
+     - Open: rout bench of the array (idac:*)
+   * - 3
+     - ff_hot, +1, VCAS a diode drop below VB: VCE 0.13 V or less, Rout 0.55 MOhm to 1.3 MOhm, unit current 14.9 uA to 16 uA
+     - serious
+     - VCAS servoed from a replica of the whole path; hot corners are the headroom corners; switch sized by width
+     - Open: states and rout benches at ss_hot and ff_hot, VCAS window sweep (idac_unit:spec:rout, idac_unit:spec:vce)
+   * - 4
+     - ss_hot, 0 to +1 with a 2/0.4 um switch: settling 1.25 ns at 50 ps overlap, 2.13 ns at 150 ps, 1.69 ns with 5 fF more on each switch node
+     - serious
+     - Overlap 0 to 50 ps with both ends benched; low on-resistance switches; switch-node capacitance near 4 fF
+     - Layout: switches drawn at l = 0.13 um, each switch-to-cascode node one straight metal1 strip with 0.78 fF of wiring (signoff extract, doc/unit_cell.md). Open: settle bench (idac_unit:spec:settle)
+   * - 5
+     - tt, +1 to 0 at a 2 ps step: the trapezoidal method makes the output current flip by 2.6 uA each step for about 1 ns
+     - serious
+     - method=gear and a 2 ps maximum step across edges in the configurations' spice options
+     - Open: settle bench and the test of the settling measure on an alternating waveform
+   * - 6
+     - DUMP joined to OUTP while ideal sources hold both at 1.65 V: no voltage across the short, or a singular matrix
+     - serious
+     - The planted fault moves the dump cascode's drain onto OUTP; benches feed DUMP through a resistor and the outputs through 0 V sources
+     - Open: dump_shorted fault with the states bench. The cascode triple draws the dump drain as its own metal2 strip, so the patch has one shape to move
+   * - 7
+     - ss_cold, replica without cascode: VCE 1.71 V; with the switch, 3.6 uA of IREF escaped into VDD
+     - serious
+     - Replica is the whole cell path, IREF entering at the replica cascode's drain; no well current from VDD
+     - Open: bias (idac:*). The unit cell has no VDD connection, and its only n-well is on VSW
+   * - 8
+     - tt, filter inside the replica loop: a 10% IREF step swings the loop node toward 5.1 V with a 5 us ring
+     - serious
+     - Filter between two matched followers' gates, outside the loop
+     - Open: bias (idac:*, mamtri:study:filter)
+   * - 9
+     - ff_hot and ff_cold: 27 nV/rtHz on VB gives 2.08 pA/rtHz and 2.09 pA/rtHz
+     - serious
+     - VB noise limit 25 nV/rtHz at every corner, target 15 nV/rtHz
+     - Open: noise bench of the array (idac:*)
+   * - 10
+     - Power-up with VCAS up while the filtered VB is still low: VCE 1.44 V at ss_cold, 1.52 V with VCAS 0.1 V higher
+     - serious
+     - VCAS derived from the filtered VB so it follows during power-up
+     - Open: power-up ramp in the states bench (idac_unit:spec:vce)
+   * - 11
+     - Eight npn instances: 0.31% per sample gives a worst of 40 with a median near 0.42%
+     - serious
+     - Twelve instances (three quads); emitter routes matched and extracted with "rc"
+     - Layout: twelve separate npn13G2 instances in three quads, matched by LVS in the sign-off run. Magic extracts no wire resistance to an npn13G2, so the emitter routes are estimated by hand in doc/unit_cell.md. Open: mismatch bench (idac_unit:spec:mismatch)
+   * - 12
+     - Codes -16 to -15 with rotation -1: 3 changes in the load step, not 4 + 1
+     - minor
+     - Load step reported, not constrained (3 to 20 changes)
+     - Open: DEM tests (mamtri:dem:*)
+   * - 13
+     - A 20-cell transient costs about 27 s per 4 ns at a 1 ps step on one core
+     - minor
+     - Fewest edges that cover the table, fine step only across them
+     - Open: array settle bench and its CI time (idac:*)
+
+The review's one finding not taken (making the array's zero-state figure a ratio of bus currents) stays not taken, because the requirement holds the array's current into either output against 0.2% of one unit.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, without simulation. Each held for the plan as written. Case 2 is shown here with 20 extracted unit cells (``make study-dump-feed``); the parts of the other cases are not built yet. None of the parts that carry the fixes is built yet, so each case stands in signoff/pending, under a row of its own or in the reason of the rows it concerns, and the rule it sets is written here for the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - 1
+     - Bias at power-up with VB and VCAS at 0 and IREF turned on: the replica cascode is off, its drain rises, the replica npn saturates and the 20 cells draw their emitter current from VB. VB sticks near 1.3 V, the servo keeps VCAS low, and the state is stable with no output current. The ramp passes every row the plan names
+     - serious
+     - The bias needs a start-up path that raises VCAS whenever IREF is present, and a clamp on the replica drain. The power-up ramp must end with 19 uA to 21 uA in every cell, and the sg13_lv voltage check runs over the whole ramp
+     - Open: idac:bias:startup
+   * - 2
+     - Every cell in 0: DUMP must carry 20 x 20 uA = 400 uA, and a 10 kOhm feed from 1.65 V supplies 165 uA at most, so DUMP falls towards VSS and the npn devices saturate. The zero-state, rout, noise, mismatch and settle benches then measure at a false collector voltage
+     - serious
+     - Every bench feeds DUMP from its own vcm source through 50 Ohm or less (20 mV at 400 uA) and fails when DUMP leaves 1.65 V by more than 50 mV. The dump-short fault still moves the dump cascode's drain onto OUTP, so the short carries current through the 0 V sense source of OUTP
+     - ``make study-dump-feed`` at tt with ideal VB = 0.987 V, VCAS = 2.1 V and VSW = 1.75 V: through 10 kOhm, DUMP sits at 0.626 V, VCE is 6.5 mV and VB supplies 150 uA; through 50 Ohm, DUMP sits at 1.630 V, VCE is 0.721 V and VB supplies 0.58 uA. Open for the benches: the reasons of the idac_unit:spec rows carry the rule
+   * - 3
+     - VSW feeds 60 switch drivers, and a load step of 20 changes takes about 1 pC, which drops a 5 pF rail by 0.2 V out of its 0.3 V margin. No bench switches more than one cell, so a VSW generator good for 20 uA passes every row while the off switches leak in use
+     - serious
+     - VSW gets limits for its average current, load-step charge and droop, and a bench runs the DEM pattern on all 20 cells, a 20-change load step included, with VSW preloaded to its average current
+     - Open: idac:bias:vsw_load
+   * - 4
+     - The array is driven at its 1.2 V inputs through thick-oxide level shifters with 1.08 V of gate drive at the ss corners. With 150 ps of rise-to-fall skew, 50 ps of overlap at the inputs becomes 200 ps at the switch gates, where settling reads 1.2 ns to 2.1 ns. No block has a limit for driver delay, edge time or gate overlap
+     - serious
+     - The switch driver is designed with the unit cell and gets limits for delay, edge time and gate overlap at every corner, generates the overlap itself, and states the timing it needs at the array inputs
+     - Open: idac:driver:timing

@@ -1,0 +1,54 @@
+idac_unit x 20 with every cell in 0, DUMP fed through 10 kOhm and through 50 Ohm, ideal bench sources
+* Run by "make study-dump-feed", which extracts the cell first.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.include ../build/extracted/idac_unit.spice
+.param rfeed=10k
+
+* CELLS AND FEEDS
+xcell0 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell1 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell2 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell3 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell4 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell5 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell6 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell7 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell8 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell9 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell10 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell11 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell12 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell13 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell14 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell15 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell16 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell17 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell18 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell19 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+vcm cm 0 1.65
+vsensep cm outp 0
+vsensen cm outn 0
+rdump cm dump {rfeed}
+vcontrolp swp 0 1.75
+vcontroln swn 0 1.75
+vcontrolz swz 0 0
+vbase vb 0 0.987
+vcascode vcas 0 2.1
+vswitch vsw 0 1.75
+
+.control
+op
+let vce = v(xcell0.col) - v(xcell0.emit)
+let ibase_ua = -i(vbase) * 1e6
+print v(dump) vce ibase_ua
+alterparam rfeed = 50
+reset
+op
+let vce = v(xcell0.col) - v(xcell0.emit)
+let ibase_ua = -i(vbase) * 1e6
+print v(dump) vce ibase_ua
+.endc
+.end

@@ -1,0 +1,39 @@
+# Mamtri
+
+Mamtri is a Python library of SG13G2 layout primitives and the current-steering blocks built from them. Every block is one Python generator that returns both its schematic (an Hdl21 module, written out as a SPICE netlist) and its layout (klayout.db, placing the kit's SG13_dev PCells and drawing the wiring). Nothing that is built is committed.
+
+The first block is a tri-level current-steering DAC array of 16 signal cells and 4 dummy cells, with a 20 uA unit current at 16 MS/s and a 320 MHz sub-interval clock. Its unit cell, idac_unit, is drawn and passes DRC, LVS and extraction. The benches, the bias, the DEM reference and the array follow, and signoff/pending lists what is still open.
+
+## Set-up
+
+Two commands, from the repository's root on a fresh machine of the project's kind:
+
+| Command | What it does |
+|---|---|
+| `make` | Creates the venv (.venv) and builds every netlist and layout into build/ |
+| `make test` | Runs the tests, then `signoff run` on every configuration, and prints signoff/pending |
+
+`.ci/run` calls both with an empty HOME.
+
+The project needs these tools on the machine, which it does not install itself:
+- `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+- ngspice, Magic, netgen and KLayout, which `signoff` drives.
+- The ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk).
+
+Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv, together with the klayout Python module.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| mamtri/kit.py | Kit access: PDK_ROOT, layers, the SG13_dev PCells |
+| mamtri/draw.py | Drawing: boxes, cuts, via stacks, taps, guard rings, port labels |
+| mamtri/schematic.py | Hdl21 devices and modules |
+| mamtri/primitives.py | npn quad, rppd resistor, switch triple, cascode triple |
+| mamtri/cells.py | The unit cell idac_unit |
+| mamtri/build.py | `python -m mamtri.build` writes build/gds and build/spice |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli, tests/fixtures files taken from elsewhere |
+| doc/ | Design notes and the design review |
+
+Every port is labelled in the top cell on its metal layer with datatype 25, with a pin shape on datatype 2.

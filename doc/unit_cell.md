@@ -1,0 +1,73 @@
+# Unit cell idac_unit
+
+The unit cell sinks one unit current from OUTP, OUTN or DUMP. Twelve npn13G2 devices share one emitter node over an rppd degeneration resistor and set the current from VB. A triple of sg13_lv_pmos switches steers the collector current into one of three paths, and an sg13_hv_nmos cascode on VCAS sits on top of each path. The switch gates swing between VSS (on) and VSW (off).
+
+## Devices
+
+| Instance | Device | Size | Count | Nets |
+|---|---|---|---|---|
+| quad0 to quad2 | npn13G2 | Nx = 1 | 3 x 4 live, 3 x 2 dummies | C = col, B = VB, E = emit |
+| degeneration | rppd | w = 2 um, l = 11.6 um a segment | 10 live in series, 2 dummies | emit to VSS |
+| switches | sg13_lv_pmos | w = 2 um, l = 0.13 um, ng = 1 | 3 | col to upp, upn, upz; n-well on VSW |
+| cascodes | sg13_hv_nmos | w = 2 um, l = 0.45 um, ng = 1 | 3 | upp, upn, upz to OUTP, OUTN, DUMP; gates on VCAS |
+
+The degeneration is 116 um of 2 um wide rppd, about 15.4 kOhm with the contact heads (260 Ohm per square on 57.8 squares, plus 17.5 Ohm a head). Every dummy device has all its terminals on VSS.
+
+The switch n-well is tied to VSW and not to each switch's source. One well for the three switches keeps the well capacitance off the switch-to-cascode nodes, and VSW is the highest voltage that any switch terminal sees. The sizes are a starting point, and the benches of the next issue set them.
+
+## Ports
+
+| Port | Layer | Function |
+|---|---|---|
+| OUTP, OUTN | metal2 | Differential outputs, current sinks |
+| DUMP | metal2 | Dump node for the zero state |
+| SWP_N, SWN_N, SWZ_N | metal2 | Switch controls, low = on |
+| VB | metal2 | npn base line |
+| VCAS | metal2 | Cascode gate line |
+| VSW | metal1 | Switch-off level and switch n-well |
+| VSS | metal1 | Guard rings, substrate, RE return |
+
+The port order of the netlist is the order of this table.
+
+## Floorplan
+
+The cell is 43.65 um x 58.80 um. From the bottom up:
+- the rppd resistor in its own p-tap ring, joined to the quads' rings by three metal1 straps;
+- three npn quads, each a row of four live devices between two dummies in a closed p-tap ring, with neighbouring quads sharing one side of their rings;
+- the switch triple in its n-well with an n-tap for VSW;
+- the cascode triple under one thick-oxide region, with a p-tap on each side.
+
+Each quad gathers its collectors on a metal2 bus above the devices, its bases on a metal2 bus below, and its emitters on a metal3 bus over the devices. Three trunks join the quads: VB on metal2 at the left, the collector node on metal2 at the right, and the emitter node on metal3 down to the resistor. Each switch's upper strip lines up with its cascode's source strip, so the switch-to-cascode node is one straight metal1 strip. The three output paths are the same drawing at a 3 um pitch, and the collector trunk and the VCAS bar join outside the three columns (test_output_paths_identical compares the columns shape by shape on the diffusion, poly, contact, metal1, via1 and metal2 layers).
+
+## Figures
+
+Area, device count and wiring capacitance come from the sign-off run `signoff run signoff/idac_unit.toml` of this issue, and the operating point from `make study-unit-op` on the extracted cell.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 2566.6 um2 | sign-off run, idac_unit.area_um2 |
+| Devices matched in LVS | 36 (18 npn13G2, 12 rppd, 3 pmos, 3 hv nmos) | sign-off run, lvs |
+| Wiring capacitance of upp, upn, upz | 0.78 fF each | signoff extract, sum of Cw elements on the net |
+| Wiring capacitance of col | 18.8 fF | signoff extract |
+| Wiring capacitance of emit | 16.1 fF | signoff extract |
+| Unit current at tt, VB = 0.96 V, VCAS = 2.1 V | 18.41 uA | make study-unit-op |
+| VB for 20 uA at tt | 0.987 V (interpolated between 0.985 V and 0.990 V) | make study-unit-op |
+| V(emit) at 18.41 uA | 0.283 V | make study-unit-op |
+| Off-path current into OUTN, switch gate at 1.75 V | 0.76 pA | make study-unit-op |
+
+The switch-to-cascode nodes carry 0.78 fF of wiring. The junctions of the two strips (0.68 um2 and 4.68 um each in the extracted netlist) come on top, and the settle bench of the next issue measures the total against the 4 fF target.
+
+As a hand check of the operating point, 10 segments of 11.6 um on 2.006 um of effective width give 15.04 kOhm, and 20 heads add 0.35 kOhm. With 15.39 kOhm, 0.283 V at the emitter is 18.41 uA, which equals the collector current that the run printed to within the base current.
+
+## Emitter routes
+
+Magic extracts no wire resistance on nets that reach an npn13G2, so the extracted cell holds the capacitance of the emitter routes but not their resistance. We estimate it by hand from the kit's Magic extraction rules (metal3 at 88 mOhm per square, 9 Ohm per via):
+
+| Part | Resistance |
+|---|---|
+| Via1 under each emitter, 8 in parallel | 1.1 Ohm |
+| Via2 stack on each emitter, 4 in parallel | 2.3 Ohm |
+| Metal3 bus, 1 um wide, per 6.6 um device pitch | 0.58 Ohm |
+| Metal3 trunk, 1 um wide, per 10.5 um quad pitch | 0.92 Ohm |
+
+The farthest device sees about 1.7 Ohm of bus and 1.8 Ohm of trunk more than the nearest. With 1.7 uA a device and so 64 uS of gm, 3.5 Ohm moves that device's share by 0.02%, and the shared route to RE is about 2 Ohm against 15.4 kOhm. The emitter routes inside one cell are therefore not a mismatch term. The routes between cells of the array are, and they are drawn and estimated with the array.
