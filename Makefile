@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := signoff/idac_unit.toml
 
-.PHONY: all views test pytest signoff clean study-unit-op study-dump-feed
+.PHONY: all views test pytest signoff clean study-unit-op study-dump-feed wiring
 PDK_ROOT ?= /opt/pdk
 
 all: views
@@ -41,3 +41,7 @@ study-dump-feed: views
 	signoff extract signoff/idac_unit.toml idac_unit
 	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/dump_feed.cir | tee dump_feed.log
+
+wiring: views
+	signoff extract signoff/idac_unit.toml idac_unit
+	$(RUN) -m mamtri.extracted build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP

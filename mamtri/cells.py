@@ -23,7 +23,7 @@ def idac_unit(layout, name="idac_unit"):
     quad = primitives.npn_quad(layout, f"{name}_npn_quad", labels=False)
     resistor = primitives.rppd_resistor(layout, f"{name}_rppd", labels=False)
     switches = primitives.switch_triple(layout, f"{name}_switches", labels=False)
-    cascodes = primitives.cascode_triple(layout, f"{name}_cascodes", labels=False)
+    cascodes = primitives.cascode_triple(layout, f"{name}_cascodes", source_strip=switches.anchors["upper_strip"], labels=False)
 
     rows = [round(index * QUAD_PITCH, 3) for index in range(QUADS)]
     for index, y in enumerate(rows):
@@ -66,10 +66,9 @@ def idac_unit(layout, name="idac_unit"):
     for x in (rx + 2.0, rx + 18.0, rx + 34.0):
         canvas.rect("metal1", round(x, 3), round(resistor_ring[3] - 0.3, 3), round(x + 1.0, 3), round(quad_ring[1] + 0.3, 3))
     top_ring = round(quad_ring[3] + rows[-1], 3)
-    tap_left = round(sx + primitives.CASCODE_SHIFT - 2.2, 3)
-    tap_right = round(sx + 2 * primitives.COLUMN_PITCH + primitives.CASCODE_SHIFT + 0.45 + 1.95, 3)
-    for x in (tap_left, tap_right):
-        canvas.rect("metal1", round(x + 0.02, 3), round(top_ring - 0.3, 3), round(x + 0.48, 3), round(cy + 0.5, 3))
+    for tap in cascodes.anchors["taps"]:
+        tap = moved(tap, sx, cy)
+        canvas.rect("metal1", round(tap[0] + 0.02, 3), round(top_ring - 0.3, 3), round(tap[2] - 0.02, 3), round(tap[1] + 0.1, 3))
 
     # PORTS
     for index, port in enumerate(primitives.OUTPUTS):

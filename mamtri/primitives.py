@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from mamtri import kit
 from mamtri import schematic
-from mamtri.draw import Canvas, DrawError, bbox
+from mamtri.draw import Canvas, DrawError, bbox, layer_boxes
 
 
 @dataclass
@@ -31,7 +31,6 @@ NPN_PITCH_X = 6.6  # PCell substrate rings 0.3 um apart
 NPN_RING = (-3.35, -3.33, 3.35, 3.78)  # pSD ring of one Nx=1 device
 NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
 NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
-NPN_EMITTER = (-0.925, -0.785, 0.925, 0.77)  # metal2
 
 
 def npn_quad(layout, name="npn_quad", labels=True):
@@ -141,12 +140,31 @@ def rppd_resistor(layout, name="rppd_resistor", segments=10, width=2.0, length=1
 
 # SWITCH AND CASCODE COLUMNS
 COLUMN_PITCH = 3.0
-CASCODE_SHIFT = 0.51  # hv source strip sits right above the switch's upper strip
 CASCODE_RISE = 3.6  # hv device origin above the switch origin
 PATHS = ["P", "N", "Z"]
 OUTPUTS = ["OUTP", "OUTN", "DUMP"]
 UPPER = ["UPP", "UPN", "UPZ"]
 CONTROLS = ["SWP_N", "SWN_N", "SWZ_N"]
+
+
+@dataclass
+class Fingers:
+    lower: float  # centre of the left source or drain strip
+    upper: float  # centre of the right one
+    gate: float  # centre of the gate
+    gate_bottom: float
+    oxide: tuple = None  # thick-oxide box, hv devices only
+
+
+def fingers(layout, device):
+    """Where a one-finger MOS PCell put its strips and gate, read from its shapes."""
+    strips = sorted(layer_boxes(device, layout, "metal1"))
+    gates = layer_boxes(device, layout, "gatpoly")
+    if len(strips) != 2 or len(gates) != 1:
+        raise DrawError(f"{device.name}: expected two metal1 strips and one gate, found {len(strips)} and {len(gates)}")
+    oxide = layer_boxes(device, layout, "thickgateox")
+    centre = lambda box: round((box[0] + box[2]) / 2, 3)
+    return Fingers(centre(strips[0]), centre(strips[1]), centre(gates[0]), gates[0][1], oxide[0] if oxide else None)
 
 
 def gate_contact(canvas, centre, bottom, length):
@@ -168,9 +186,7 @@ def switch_triple(layout, name="switch_triple", width=2.0, length=0.13, labels=T
     module = schematic.module(name, ports)
     canvas = Canvas.new(layout, name)
     device = kit.pcell(layout, "pmos", w=f"{width}u", l=f"{length}u", ng="1")
-    gate_centre = round(0.34 + length / 2, 3)
-    upper_strip = round(0.34 + length + 0.11 + 0.08, 3)
-    lower_strip = 0.15
+    shape = fingers(layout, device)
 
     # DEVICES
     origins = [round(index * COLUMN_PITCH, 3) for index in range(3)]
@@ -178,14 +194,14 @@ def switch_triple(layout, name="switch_triple", width=2.0, length=0.13, labels=T
     for index, x in enumerate(origins):
         canvas.place(device, x, 0.0)
         schematic.add(module, f"m{PATHS[index].lower()}", schematic.lv_pmos(width, length), d=UPPER[index], g=CONTROLS[index], s="COL", b="VSW")
-        pad = gate_contact(canvas, round(x + gate_centre, 3), -0.18, length)
+        pad = gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length)
         controls.append(canvas.rect("metal2", pad[0], -2.6, pad[2], pad[3]))
-        strip = round(x + upper_strip, 3)
+        strip = round(x + shape.upper, 3)
         uppers.append(canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3)))
 
     # COLLECTOR BAR
     for x in origins:
-        strip_landing(canvas, round(x + lower_strip, 3), round(width / 2, 3))
+        strip_landing(canvas, round(x + shape.lower, 3), round(width / 2, 3))
     collector = canvas.rect("metal2", round(origins[0] - 0.6, 3), round(width / 2 - 0.145, 3), round(origins[-1] + 3.2, 3), round(width / 2 + 0.145, 3))
 
     # WELL AND TIE
@@ -199,51 +215,52 @@ def switch_triple(layout, name="switch_triple", width=2.0, length=0.13, labels=T
             canvas.label(UPPER[index], "metal1", (uppers[index][0], round(width + 0.2, 3), uppers[index][2], uppers[index][3]))
             canvas.label(CONTROLS[index], "metal2", (controls[index][0], -2.6, controls[index][2], -2.2))
         canvas.label("VSW", "metal1", (round(tie[0] + 0.02, 3), round(tie[1] + 0.02, 3), round(tie[2] - 0.02, 3), round(tie[3] - 0.02, 3)))
-    anchors = {"COL": collector, "tie": tie}
+    anchors = {"COL": collector, "tie": tie, "upper_strip": shape.upper}
     for index in range(3):
         anchors[UPPER[index]] = uppers[index]
         anchors[CONTROLS[index]] = controls[index]
     return Block(name, module, canvas, ports, anchors)
 
 
-def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, labels=True, taps=True):
-    """Three sg13_hv_nmos cascodes with one gate line, placed to sit over a switch_triple."""
+def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source_strip=0.66, labels=True):
+    """Three sg13_hv_nmos cascodes with one gate line. source_strip is the x, within a column, where the
+    source strip must sit to meet the switch below it (the upper strip of switch_triple)."""
     ports = OUTPUTS + UPPER + ["VCAS", "VSS"]
     module = schematic.module(name, ports)
     canvas = Canvas.new(layout, name)
     device = kit.pcell(layout, "nmosHV", w=f"{width}u", l=f"{length}u", ng="1")
-    gate_centre = round(0.34 + length / 2, 3)
-    drain_strip = round(0.34 + length + 0.11 + 0.08, 3)
+    shape = fingers(layout, device)
 
     # DEVICES
-    origins = [round(index * COLUMN_PITCH + CASCODE_SHIFT, 3) for index in range(3)]
+    origins = [round(index * COLUMN_PITCH + source_strip - shape.lower, 3) for index in range(3)]
     outputs, sources, pads = [], [], []
     for index, x in enumerate(origins):
         canvas.place(device, x, 0.0)
         schematic.add(module, f"mc{PATHS[index].lower()}", schematic.hv_nmos(width, length), d=OUTPUTS[index], g="VCAS", s=UPPER[index], b="VSS")
-        pads.append(gate_contact(canvas, round(x + gate_centre, 3), -0.18, length))
-        sources.append(canvas.rect("metal1", round(x + 0.07, 3), -1.0, round(x + 0.23, 3), 1.0))
-        strip = round(x + drain_strip, 3)
+        pads.append(gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length))
+        source = round(x + shape.lower, 3)
+        sources.append(canvas.rect("metal1", round(source - 0.08, 3), -1.0, round(source + 0.08, 3), 1.0))
+        strip = round(x + shape.upper, 3)
         canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3))
         landing = strip_landing(canvas, strip, round(width + 0.45, 3))
         outputs.append(canvas.rect("metal2", landing[0], landing[1], landing[2], round(width + 2.0, 3)))
     gate_bar = canvas.rect("metal2", round(origins[0] - 1.2, 3), pads[0][1], round(origins[-1] + 2.1, 3), pads[0][3])
-    canvas.rect("thickgateox", round(origins[0] - 0.27, 3), -0.52, round(origins[-1] + length + 0.95, 3), round(width + 0.52, 3))
+    oxide = (round(origins[0] + shape.oxide[0], 3), shape.oxide[1], round(origins[-1] + shape.oxide[2], 3), shape.oxide[3])
+    canvas.rect("thickgateox", *oxide)
 
     # SUBSTRATE TIES
-    if taps:
-        left = (round(origins[0] - 2.2, 3), -0.5, round(origins[0] - 1.7, 3), round(width + 0.5, 3))
-        right = (round(origins[-1] + length + 1.95, 3), -0.5, round(origins[-1] + length + 2.45, 3), round(width + 0.5, 3))
-        canvas.tap(*left, kind="p")
-        canvas.tap(*right, kind="p")
+    left = (round(oxide[0] - 1.93, 3), -0.5, round(oxide[0] - 1.43, 3), round(width + 0.5, 3))
+    right = (round(oxide[2] + 1.0, 3), -0.5, round(oxide[2] + 1.5, 3), round(width + 0.5, 3))
+    canvas.tap(*left, kind="p")
+    canvas.tap(*right, kind="p")
+
     if labels:
         for index in range(3):
             canvas.label(OUTPUTS[index], "metal2", (outputs[index][0], round(width + 1.6, 3), outputs[index][2], outputs[index][3]))
             canvas.label(UPPER[index], "metal1", (sources[index][0], -1.0, sources[index][2], -0.6))
         canvas.label("VCAS", "metal2", (gate_bar[0], gate_bar[1], round(gate_bar[0] + 0.4, 3), gate_bar[3]))
-        if taps:
-            canvas.label("VSS", "metal1", (round(left[0] + 0.02, 3), round(left[1] + 0.02, 3), round(left[2] - 0.02, 3), round(left[3] - 0.02, 3)))
-    anchors = {"VCAS": gate_bar}
+        canvas.label("VSS", "metal1", (round(left[0] + 0.02, 3), round(left[1] + 0.02, 3), round(left[2] - 0.02, 3), round(left[3] - 0.02, 3)))
+    anchors = {"VCAS": gate_bar, "taps": (left, right)}
     for index in range(3):
         anchors[OUTPUTS[index]] = outputs[index]
         anchors[UPPER[index]] = sources[index]

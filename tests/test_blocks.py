@@ -111,3 +111,20 @@ def test_build_writes_views(tmp_path):
     assert [cell.name for cell in layout.top_cells()] == ["switch_triple"]
     text = (tmp_path / "spice" / "switch_triple.spice").read_text()
     assert ".SUBCKT switch_triple" in text and "w='2u' l='0.13u'" in text
+
+
+def test_cascode_source_meets_switch_strip():
+    layout = kit.new_layout()
+    switches = primitives.switch_triple(layout)
+    cascodes = primitives.cascode_triple(layout, source_strip=switches.anchors["upper_strip"])
+    for upper in primitives.UPPER:
+        below, above = switches.anchors[upper], cascodes.anchors[upper]
+        assert (below[0], below[2]) == (above[0], above[2])
+        assert below[3] == pytest.approx(above[1] + primitives.CASCODE_RISE)
+
+
+def test_multi_finger_device_is_refused():
+    layout = kit.new_layout()
+    device = kit.pcell(layout, "pmos", w="2u", l="0.13u", ng="2")
+    with pytest.raises(DrawError, match="two metal1 strips"):
+        primitives.fingers(layout, device)

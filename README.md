@@ -22,7 +22,7 @@ The project needs these tools on the machine, which it does not install itself:
 
 Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv, together with the klayout Python module.
 
-## Layout
+## Repository
 
 | Path | Contents |
 |---|---|
@@ -32,6 +32,8 @@ Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv,
 | mamtri/primitives.py | npn quad, rppd resistor, switch triple, cascode triple |
 | mamtri/cells.py | The unit cell idac_unit |
 | mamtri/build.py | `python -m mamtri.build` writes build/gds and build/spice |
+| mamtri/extracted.py | Wiring capacitance of single nets in an extracted netlist |
+| studies/ | ngspice decks run by `make study-unit-op` and `make study-dump-feed` on the extracted cell |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli, tests/fixtures files taken from elsewhere |
 | doc/ | Design notes and the design review |

@@ -41,21 +41,25 @@ Each quad gathers its collectors on a metal2 bus above the devices, its bases on
 
 ## Figures
 
-Area, device count and wiring capacitance come from the sign-off run `signoff run signoff/idac_unit.toml` of this issue, and the operating point from `make study-unit-op` on the extracted cell.
+Area, device count and total wiring capacitance come from the sign-off run `signoff run signoff/idac_unit.toml` of this issue, the wiring capacitance of single nets from `make wiring` (mamtri.extracted on the netlist of `signoff extract`), and the operating point from `make study-unit-op` on the extracted cell.
 
 | Figure | Value | Run |
 |---|---|---|
 | Area | 2566.6 um2 | sign-off run, idac_unit.area_um2 |
 | Devices matched in LVS | 36 (18 npn13G2, 12 rppd, 3 pmos, 3 hv nmos) | sign-off run, lvs |
-| Wiring capacitance of upp, upn, upz | 0.78 fF each | signoff extract, sum of Cw elements on the net |
-| Wiring capacitance of col | 18.8 fF | signoff extract |
-| Wiring capacitance of emit | 16.1 fF | signoff extract |
+| Wiring capacitance, whole cell | 91.6 fF | sign-off run, idac_unit.wiring_fF |
+| Wiring capacitance of upp, upn, upz | 0.783 fF, 0.782 fF, 0.785 fF | make wiring |
+| Wiring capacitance of col | 18.8 fF | make wiring |
+| Wiring capacitance of emit | 16.1 fF | make wiring |
+| Wiring capacitance of OUTP, OUTN, DUMP | 0.430 fF, 0.426 fF, 0.438 fF | make wiring |
 | Unit current at tt, VB = 0.96 V, VCAS = 2.1 V | 18.41 uA | make study-unit-op |
 | VB for 20 uA at tt | 0.987 V (interpolated between 0.985 V and 0.990 V) | make study-unit-op |
 | V(emit) at 18.41 uA | 0.283 V | make study-unit-op |
 | Off-path current into OUTN, switch gate at 1.75 V | 0.76 pA | make study-unit-op |
 
 The switch-to-cascode nodes carry 0.78 fF of wiring. The junctions of the two strips (0.68 um2 and 4.68 um each in the extracted netlist) come on top, and the settle bench of the next issue measures the total against the 4 fF target.
+
+As a hand check of the wiring figure we take upp with the coefficients of the kit's Magic extraction rules. The 1.6 um of metal1 strip over field gives 9 aF of area and 127 aF of fringe. The strip couples sideways to the switch's other strip (196 aF over 2 um at 0.35 um), to the cascode's drain strip (94 aF), to the cascode gate pad (67 aF) and to the collector landing (37 aF), and metal2 crossings add about 5 aF. That is 0.54 fF, and 0.85 fF if the strip's fringe over its own diffusion (8 um of edge) counts as over field. The extracted 0.78 fF lies between the two, and half or twice it would not.
 
 As a hand check of the operating point, 10 segments of 11.6 um on 2.006 um of effective width give 15.04 kOhm, and 20 heads add 0.35 kOhm. With 15.39 kOhm, 0.283 V at the emitter is 18.41 uA, which equals the collector current that the run printed to within the base current.
 
