@@ -31,7 +31,7 @@ The port order of the netlist is the order of this table.
 
 ## Floorplan
 
-The cell is 43.65 um x 58.80 um. From the bottom up:
+The cell is 43.65 um x 58.80 um (printed by `make`). From the bottom up:
 - the rppd resistor in its own p-tap ring, joined to the quads' rings by three metal1 straps;
 - three npn quads, each a row of four live devices between two dummies in a closed p-tap ring, with neighbouring quads sharing one side of their rings;
 - the switch triple in its n-well with an n-tap for VSW;
