@@ -4,8 +4,11 @@ PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := signoff/idac_unit.toml
 
-.PHONY: all views test pytest signoff clean study-unit-op study-dump-feed wiring
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
+
+.PHONY: all views test pytest signoff clean extract wiring
 
 all: views
 
@@ -32,16 +35,13 @@ clean:
 	rm -rf build
 
 # STUDIES
-study-unit-op: views
+# The studies run on the cell that signoff extracts; pipefail keeps a failed ngspice run failed behind tee.
+extract: views
 	signoff extract signoff/idac_unit.toml idac_unit
 	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
-	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/unit_op.cir | tee unit_op.log
 
-study-dump-feed: views
-	signoff extract signoff/idac_unit.toml idac_unit
-	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
-	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/dump_feed.cir | tee dump_feed.log
+study-%: extract
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/$(subst -,_,$*).cir | tee $(subst -,_,$*).log
 
-wiring: views
-	signoff extract signoff/idac_unit.toml idac_unit
+wiring: extract
 	$(RUN) -m mamtri.extracted build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP

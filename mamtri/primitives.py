@@ -230,6 +230,8 @@ def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source
     canvas = Canvas.new(layout, name)
     device = kit.pcell(layout, "nmosHV", w=f"{width}u", l=f"{length}u", ng="1")
     shape = fingers(layout, device)
+    if shape.oxide is None:
+        raise DrawError(f"{device.name}: no thick-oxide box in the hv PCell")
 
     # DEVICES
     origins = [round(index * COLUMN_PITCH + source_strip - shape.lower, 3) for index in range(3)]
