@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views test pytest signoff clean extract wiring
+.PHONY: all views test pytest signoff clean extract wiring stimuli
 
 all: views
 
@@ -33,6 +33,12 @@ signoff: views
 
 clean:
 	rm -rf build
+
+# DEM STIMULI AND LOAD-STEP REPORT
+# Both are committed; tests/test_dem.py fails when they drift from their generator.
+stimuli: $(VENV)/installed
+	$(RUN) -m mamtri.dem stimuli --out tests/cases
+	$(RUN) -m mamtri.dem report --out doc/dem_load_steps.md
 
 # STUDIES
 # The studies run on the cell that signoff extracts; pipefail keeps a failed ngspice run failed behind tee.

@@ -76,7 +76,7 @@ First review
      - Codes -16 to -15 with rotation -1: 3 changes in the load step, not 4 + 1
      - minor
      - Load step reported, not constrained (3 to 20 changes)
-     - Open: DEM tests (mamtri:dem:*)
+     - tests/test_dem.py counts this step by hand (3 changes) and enumerates every code pair in both directions (3 to 20 changes), with the table in doc/dem_load_steps.md. The +1 to -1 swaps occur only between codes of opposite sign 12 or more apart, and tests/cases/dem_large_steps.codes covers every such step
    * - 13
      - A 20-cell transient costs about 27 s per 4 ns at a 1 ps step on one core
      - minor
