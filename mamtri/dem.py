@@ -155,7 +155,7 @@ def large_steps(apart=12):
 def sine_modulator(samples=2048, period=32, amplitude=12.0, seed=20261220):
     """A fs/period sine through a second-order error-feedback modulator with a 33-level quantizer.
 
-    The quantizer input carries uniform dither of 0.25 LSB from a fixed seed, so the file is the
+    The quantizer input carries uniform dither of +/-0.25 LSB from a fixed seed, so the file is the
     same on every run; the noise transfer is (1 - z^-1)^2.
     """
     generator = random.Random(seed)

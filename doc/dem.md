@@ -52,7 +52,7 @@ The stimuli are written by `make stimuli` (`python -m mamtri.dem stimuli`) into 
 | dem_large_steps.codes | 2771 | Every ordered pair of codes 12 or more apart (924 pairs and directions), each loaded after an even and after an odd sample |
 | dem_sine_fs32.codes | 2048 | A 500 kHz sine (fs/32) of amplitude 12 from a second-order delta-sigma modulator, codes -14 to 14 |
 
-The modulator is an error-feedback loop with a 33-level quantizer and a noise transfer of (1 - z^-1)^2. Uniform dither of 0.25 LSB from a fixed seed (20261220) is added at the quantizer input, so the file is the same on every run. Its signal transfer is 1, so the codes must hold the input's amplitude. A direct DFT in the tests finds 12.0 within 1% at bin 64 of 2048 and less than 0.05 at bin 65. `python -m mamtri.dem check tests/cases/*.codes` prints each file's length, code range and changes a sample:
+The modulator is an error-feedback loop with a 33-level quantizer and a noise transfer of (1 - z^-1)^2. Uniform dither of +/-0.25 LSB from a fixed seed (20261220) is added at the quantizer input, so the file is the same on every run. Its signal transfer is 1, so the codes must hold the input's amplitude. A direct DFT in the tests finds 12.0 within 1% at bin 64 of 2048 and less than 0.05 at bin 65. `python -m mamtri.dem check tests/cases/*.codes` prints each file's length, code range and changes a sample:
 
 | File | Changes a sample after the first |
 |---|---|
