@@ -75,7 +75,7 @@ def thermometer(code):
 
 def controls(state):
     """Active-high switch controls (P, N, Z) of one cell state."""
-    if state not in SYMBOL:
+    if isinstance(state, bool) or state not in SYMBOL:
         raise DemError(f"cell state {state!r} is not +1, 0 or -1")
     return (int(state == 1), int(state == -1), int(state == 0))
 
@@ -103,14 +103,12 @@ def sample_changes(codes):
     The first sample has no predecessor, so its count holds the rotation steps only.
     """
     counts = []
-    previous = None
     for sample, code in enumerate(codes):
         states = sample_states(code, sample)
-        total = 0 if previous is None else sum(changes(previous, states[0]).values())
-        for before, after in zip(states, states[1:]):
-            total += sum(changes(before, after).values())
+        total = sum(sum(changes(before, after).values()) for before, after in zip(states, states[1:]))
+        if sample:
+            total += sum(load_step(codes[sample - 1], code, direction(sample - 1)).values())
         counts.append(total)
-        previous = states[-1]
     return counts
 
 

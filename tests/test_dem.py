@@ -39,8 +39,9 @@ def test_non_integer_code_fails(code):
 
 def test_controls_are_one_hot():
     assert [dem.controls(state) for state in (1, -1, 0)] == [(1, 0, 0), (0, 1, 0), (0, 0, 1)]
-    with pytest.raises(dem.DemError):
-        dem.controls(2)
+    for state in (2, True, "+"):
+        with pytest.raises(dem.DemError, match="not \\+1, 0 or -1"):
+            dem.controls(state)
 
 
 # INVARIANTS
