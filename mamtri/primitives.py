@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from mamtri import kit
 from mamtri import schematic
-from mamtri.draw import Canvas, DrawError, bbox, layer_boxes
+from mamtri.draw import Canvas, DrawError, bbox, layer_boxes, snap
 
 
 @dataclass
@@ -24,6 +24,49 @@ class Block:
 
 def moved(box, x, y):
     return (round(box[0] + x, 3), round(box[1] + y, 3), round(box[2] + x, 3), round(box[3] + y, 3))
+
+
+def union(boxes):
+    if not boxes:
+        raise DrawError("no boxes to enclose")
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+# GUARD RING
+RING_CLEARANCE = 0.5
+WELL_MARGIN = 0.4  # n-well beyond an n-tap ring (NW.e1 asks 0.24)
+
+
+def guard_ring(canvas, boxes, kind="p", clearance=RING_CLEARANCE):
+    """Closed tap ring around a set of boxes (um). clearance is one number or (x, y); an n ring
+    gets an n-well over itself and all it encloses. Returns the ring's outer and inner boxes."""
+    if kind not in ("p", "n"):
+        raise DrawError(f"guard ring kind {kind!r}: p or n")
+    dx, dy = clearance if isinstance(clearance, tuple) else (clearance, clearance)
+    x1, y1, x2, y2 = union(boxes)
+    inner = (snap(x1 - dx), snap(y1 - dy), snap(x2 + dx), snap(y2 + dy))
+    outer = canvas.ring(*inner, kind=kind)
+    if kind == "n":
+        m = WELL_MARGIN
+        canvas.rect("nwell", round(outer[0] - m, 3), round(outer[1] - m, 3), round(outer[2] + m, 3), round(outer[3] + m, 3))
+    return outer, inner
+
+
+def ring_label(canvas, port, outer, inner):
+    """Port label over the left side of a ring."""
+    canvas.label(port, "metal1", (round(outer[0] + 0.02, 3), round(outer[1] + 0.02, 3), round(inner[0] - 0.02, 3), round(outer[3] - 0.02, 3)))
+
+
+# DUMMY EDGE
+def dummy_edge(canvas, device, first, pitch, count, axis="x"):
+    """count dummy copies of a device continuing an array's pitch from origin first; returns their origins."""
+    if count < 1:
+        raise DrawError(f"dummy edge of {count} devices")
+    step = (pitch, 0.0) if axis == "x" else (0.0, pitch)
+    origins = [(round(first[0] + index * step[0], 3), round(first[1] + index * step[1], 3)) for index in range(count)]
+    for x, y in origins:
+        canvas.place(device, x, y)
+    return origins
 
 
 # NPN QUAD
@@ -51,8 +94,7 @@ def npn_quad(layout, name="npn_quad", labels=True):
             schematic.add(module, f"q{index}", schematic.npn13g2(), c="C", b="B", e="E", bn="VSS")
 
     # RING
-    inner = (round(NPN_RING[0] - 0.5, 3), -5.1, round(centres[-1] + NPN_RING[2] + 0.5, 3), 5.0)
-    ring = canvas.ring(*inner)
+    ring, inner = guard_ring(canvas, [(NPN_RING[0], -4.7, round(centres[-1] + NPN_RING[2], 3), 4.6)], clearance=(0.5, 0.4))
 
     # BUSES
     active = [x for slot, x in zip(slots, centres) if slot != "dummy"]
@@ -76,7 +118,7 @@ def npn_quad(layout, name="npn_quad", labels=True):
         canvas.label("C", "metal2", collector_bus)
         canvas.label("B", "metal2", base_bus)
         canvas.label("E", "metal3", emitter_bus)
-        canvas.label("VSS", "metal1", (round(ring[0] + 0.02, 3), round(ring[1] + 0.02, 3), round(inner[0] - 0.02, 3), round(ring[3] - 0.02, 3)))
+        ring_label(canvas, "VSS", ring, inner)
     anchors = {"C": collector_bus, "B": base_bus, "E": emitter_bus, "ring": ring, "inner": inner}
     return Block(name, module, canvas, ports, anchors)
 
@@ -105,8 +147,7 @@ def rppd_resistor(layout, name="rppd_resistor", segments=10, width=2.0, length=1
     top_head = (0.02, round(length + 0.13, 3), round(width - 0.02, 3), round(length + 0.43, 3))
 
     # RING
-    inner = (-1.2, -1.5, round(lefts[-1] + width + 1.2, 3), round(length + 1.5, 3))
-    ring = canvas.ring(*inner)
+    ring, inner = guard_ring(canvas, [(0.0, 0.0, round(lefts[-1] + width, 3), length)], clearance=(1.2, 1.5))
 
     # SERIES JOINTS
     live = [x for slot, x in zip(slots, lefts) if slot == "live"]
@@ -133,7 +174,7 @@ def rppd_resistor(layout, name="rppd_resistor", segments=10, width=2.0, length=1
     if labels:
         canvas.label("PLUS", "metal2", plus)
         canvas.label("MINUS", "metal2", minus)
-        canvas.label("VSS", "metal1", (round(ring[0] + 0.02, 3), round(ring[1] + 0.02, 3), round(inner[0] - 0.02, 3), round(ring[3] - 0.02, 3)))
+        ring_label(canvas, "VSS", ring, inner)
     anchors = {"PLUS": plus, "MINUS": minus, "ring": ring, "inner": inner}
     return Block(name, module, canvas, ports, anchors)
 
