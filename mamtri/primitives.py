@@ -32,6 +32,27 @@ def union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+# COMMON CENTROID
+def centroid_order(counts):
+    """One row of device letters, mirror-symmetric so that every device has its centroid in the
+    middle, with each half interleaved as evenly as the counts allow. counts maps letter to units."""
+    if not counts or any(not isinstance(count, int) or isinstance(count, bool) or count < 1 for count in counts.values()):
+        raise DrawError(f"unit counts must be whole numbers of at least 1, got {counts}")
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise DrawError(f"no common-centroid order in one row: {', '.join(odd)} have odd unit counts")
+    halves = {letter: count // 2 for letter, count in counts.items()}
+    total = sum(halves.values())
+    placed = {letter: 0 for letter in counts}
+    half = []
+    for position in range(1, total + 1):
+        lag = lambda letter: halves[letter] * position / total - placed[letter]
+        letter = max((letter for letter in counts if placed[letter] < halves[letter]), key=lag)
+        placed[letter] += 1
+        half.append(letter)
+    return half + odd + half[::-1]
+
+
 # GUARD RING
 RING_CLEARANCE = 0.5
 WELL_MARGIN = 0.4  # n-well beyond an n-tap ring (NW.e1 asks 0.24)
