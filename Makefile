@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views test pytest signoff clean extract wiring stimuli
+.PHONY: all views test pytest rules signoff clean extract wiring stimuli
 
 all: views
 
@@ -21,10 +21,14 @@ $(VENV)/installed: requirements.txt
 views: $(VENV)/installed
 	$(RUN) -m mamtri.build --out build
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: views
 	$(RUN) -m pytest tests
+
+# EDGE DUMMIES AND GUARD RINGS OF EVERY BUILT LAYOUT
+rules: views
+	$(RUN) -m mamtri.rules build/gds/*.gds
 
 # SIGN-OFF, WHOLE, ON WHAT WAS JUST BUILT
 signoff: views

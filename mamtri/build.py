@@ -12,6 +12,8 @@ BLOCKS = {
     "rppd_resistor": primitives.rppd_resistor,
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
+    "guard_ring": primitives.guard_rings,
+    "dummy_edge": primitives.rppd_dummy_edge,
 }
 
 

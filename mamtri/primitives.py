@@ -56,6 +56,7 @@ def centroid_order(counts):
 # GUARD RING
 RING_CLEARANCE = 0.5
 WELL_MARGIN = 0.4  # n-well beyond an n-tap ring (NW.e1 asks 0.24)
+WELL_SPACING = 0.5  # n-well to a p-tap outside it
 
 
 def guard_ring(canvas, boxes, kind="p", clearance=RING_CLEARANCE):
@@ -88,6 +89,49 @@ def dummy_edge(canvas, device, first, pitch, count, axis="x"):
     for x, y in origins:
         canvas.place(device, x, y)
     return origins
+
+
+# RING AND EDGE TEST CELLS
+def guard_rings(layout, name="guard_ring", width=1.0, length=0.13, labels=True):
+    """One sg13_lv_pmos inside an n-tap ring and its n-well, inside a p-tap ring."""
+    ports = ["D", "G", "S", "VNW", "VSS"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    device = kit.pcell(layout, "pmos", w=f"{width}u", l=f"{length}u", ng="1")
+    shape = fingers(layout, device)
+    canvas.place(device, 0.0, 0.0)
+    schematic.add(module, "mp", schematic.lv_pmos(width, length), d="D", g="G", s="S", b="VNW")
+    pad = gate_contact(canvas, shape.gate, shape.gate_bottom, length)
+    pad = canvas.rect("metal2", pad[0], round(pad[1] - 0.3, 3), pad[2], pad[3])  # M2.d area
+    contents = [bbox(device), pad]
+
+    well_ring, well_inner = guard_ring(canvas, contents, kind="n")
+    well = (round(well_ring[0] - WELL_MARGIN, 3), round(well_ring[1] - WELL_MARGIN, 3), round(well_ring[2] + WELL_MARGIN, 3), round(well_ring[3] + WELL_MARGIN, 3))
+    ring, inner = guard_ring(canvas, [well], clearance=WELL_SPACING)
+    if labels:
+        canvas.label("S", "metal1", (round(shape.lower - 0.08, 3), round(width / 2 - 0.1, 3), round(shape.lower + 0.08, 3), round(width / 2 + 0.1, 3)))
+        canvas.label("D", "metal1", (round(shape.upper - 0.08, 3), round(width / 2 - 0.1, 3), round(shape.upper + 0.08, 3), round(width / 2 + 0.1, 3)))
+        canvas.label("G", "metal2", pad)
+        ring_label(canvas, "VNW", well_ring, well_inner)
+        ring_label(canvas, "VSS", ring, inner)
+    return Block(name, module, canvas, ports, {"G": pad, "VNW": well_ring, "ring": ring, "inner": inner, "well": well})
+
+
+def rppd_dummy_edge(layout, name="dummy_edge", count=3, width=2.0, length=11.6, labels=True):
+    """A row of dummy rppd segments at the array pitch, heads tied to the p-tap ring around them."""
+    ports = ["VSS"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    device = kit.pcell(layout, "rppd", w=f"{width}u", l=f"{length}u")
+    origins = dummy_edge(canvas, device, (0.0, 0.0), round(width + RPPD_GAP, 3), count)
+    ring, inner = guard_ring(canvas, [(0.0, 0.0, round(origins[-1][0] + width, 3), length)], clearance=(1.2, 1.5))
+    for index, (x, _) in enumerate(origins):
+        schematic.add(module, f"rd{index}", schematic.rppd(width, length), p="VSS", n="VSS", b="VSS")
+        canvas.rect("metal1", round(x + 0.5, 3), round(inner[1] - 0.1, 3), round(x + width - 0.5, 3), -0.13)
+        canvas.rect("metal1", round(x + 0.5, 3), round(length + 0.13, 3), round(x + width - 0.5, 3), round(inner[3] + 0.1, 3))
+    if labels:
+        ring_label(canvas, "VSS", ring, inner)
+    return Block(name, module, canvas, ports, {"ring": ring, "inner": inner})
 
 
 # NPN QUAD
