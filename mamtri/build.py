@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from functools import partial
 
 import klayout.db as db
 
@@ -9,6 +10,8 @@ from mamtri import cells, kit, primitives, schematic
 BLOCKS = {
     "idac_unit": cells.idac_unit,
     "npn_quad": primitives.npn_quad,
+    "npn_pair": primitives.npn_pair,
+    "npn_array_split": partial(primitives.npn_array, name="npn_array_split", order="ABBA", common_emitter=False),
     "rppd_resistor": primitives.rppd_resistor,
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
