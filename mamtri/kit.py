@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -55,7 +57,15 @@ def pcell_library():
             raise KitError(f"kit PCell folder missing: {folder}")
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library with KLayout)
+    # The library writes preprocessed modules into the temp folder under fixed names and deletes them
+    # again, so two builds loading it at once can lose each other's files. Each load gets its own folder.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="mamtri-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers the library with KLayout)
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
