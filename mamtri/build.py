@@ -10,6 +10,8 @@ BLOCKS = {
     "idac_unit": cells.idac_unit,
     "npn_quad": primitives.npn_quad,
     "rppd_resistor": primitives.rppd_resistor,
+    "rppd_array": primitives.rppd_array,
+    "rppd_array_three": lambda layout: primitives.rppd_array(layout, "rppd_array_three", resistors=3, segments=2),
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
 }
