@@ -13,6 +13,8 @@ BLOCKS = {
     "npn_pair": primitives.npn_pair,
     "npn_array_split": partial(primitives.npn_array, name="npn_array_split", order="ABBA", common_emitter=False),
     "rppd_resistor": primitives.rppd_resistor,
+    "rppd_array": primitives.rppd_array,
+    "rppd_array_three": lambda layout: primitives.rppd_array(layout, "rppd_array_three", resistors=3, segments=2),
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
     "guard_ring": primitives.guard_rings,
