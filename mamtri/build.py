@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from functools import partial
 
 import klayout.db as db
 
@@ -12,6 +13,8 @@ BLOCKS = {
     "rppd_resistor": primitives.rppd_resistor,
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
+    "lv_mirror_n": partial(primitives.lv_mirror, name="lv_mirror_n", kind="nmos", width=2.0, length=1.0, fingers=2, ratio=1),
+    "lv_mirror_p": partial(primitives.lv_mirror, name="lv_mirror_p", kind="pmos", width=4.0, length=1.0, fingers=2, ratio=2),
 }
 
 
