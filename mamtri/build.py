@@ -17,6 +17,8 @@ BLOCKS = {
     "rppd_array_three": lambda layout: primitives.rppd_array(layout, "rppd_array_three", resistors=3, segments=2),
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
+    "lv_mirror_n": partial(primitives.lv_mirror, name="lv_mirror_n", kind="nmos", width=2.0, length=1.0, fingers=2, ratio=1),
+    "lv_mirror_p": partial(primitives.lv_mirror, name="lv_mirror_p", kind="pmos", width=4.0, length=1.0, fingers=2, ratio=2),
     "guard_ring": primitives.guard_rings,
     "dummy_edge": primitives.rppd_dummy_edge,
 }
