@@ -1,6 +1,6 @@
 import pytest
 
-from mamtri import cells, kit, primitives
+from mamtri import build, cells, kit
 
 
 @pytest.fixture(scope="session")
@@ -11,8 +11,5 @@ def unit():
 
 @pytest.fixture(scope="session")
 def blocks():
-    made = {}
-    for name, generator in (("npn_quad", primitives.npn_quad), ("rppd_resistor", primitives.rppd_resistor),
-                            ("switch_triple", primitives.switch_triple), ("cascode_triple", primitives.cascode_triple)):
-        made[name] = generator(kit.new_layout())
-    return made
+    """Every block that the build writes, except the unit cell, each in a layout of its own."""
+    return {name: generator(kit.new_layout()) for name, generator in build.BLOCKS.items() if name != "idac_unit"}

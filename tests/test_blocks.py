@@ -128,3 +128,10 @@ def test_multi_finger_device_is_refused():
     device = kit.pcell(layout, "pmos", w="2u", l="0.13u", ng="2")
     with pytest.raises(DrawError, match="two metal1 strips"):
         primitives.fingers(layout, device)
+
+
+def test_every_built_block_is_a_signoff_cell():
+    import tomllib
+    with open("signoff/idac_unit.toml", "rb") as stream:
+        cells = tomllib.load(stream)["library"]["cells"]
+    assert sorted(cells) == sorted(build.BLOCKS)
