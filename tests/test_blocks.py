@@ -1,4 +1,5 @@
 import io
+import tomllib
 from collections import Counter
 
 import hdl21 as h
@@ -131,7 +132,6 @@ def test_multi_finger_device_is_refused():
 
 
 def test_every_built_block_is_a_signoff_cell():
-    import tomllib
     with open("signoff/idac_unit.toml", "rb") as stream:
         cells = tomllib.load(stream)["library"]["cells"]
     assert sorted(cells) == sorted(build.BLOCKS)

@@ -1,0 +1,69 @@
+# Primitives
+
+Every block of Mamtri is built from a small set of primitives in mamtri/primitives.py. Each primitive is a Python generator that returns its Hdl21 module and its layout (the kit's SG13_dev PCells placed with klayout.db, with our own wiring), so schematic and layout come from one source. Each one is also a cell of its own in signoff/idac_unit.toml, so that DRC, LVS and extraction judge it alone before a block uses it.
+
+## Cells
+
+| Cell | Generator | Ports | Devices | Size (um) |
+|---|---|---|---|---|
+| npn_quad | npn_quad | C B E VSS | 4 npn13G2 of one device, 2 dummies | 41.70 x 11.10 |
+| npn_pair | npn_pair(units=2) | C_A B_A C_B B_B E VSS | 2 x 2 npn13G2 in A B B A, common emitter, 2 dummies | 41.70 x 13.10 |
+| npn_array_split | npn_array(order="ABBA", common_emitter=False) | C_A B_A C_B B_B E_A E_B VSS | as npn_pair, one emitter bus a device | 41.70 x 13.10 |
+| rppd_resistor | rppd_resistor(segments=10) | PLUS MINUS VSS | 10 rppd segments in series, 2 dummies | 38.40 x 15.60 |
+| rppd_array | rppd_array(resistors=2, segments=4) | PLUS_A MINUS_A PLUS_B MINUS_B VSS | 2 x 4 segments in A B A B B A B A, 2 dummies | 32.40 x 18.00 |
+| rppd_array_three | rppd_array(resistors=3, segments=2) | PLUS_A MINUS_A ... PLUS_C MINUS_C VSS | 3 x 2 segments in A B C C B A, 2 dummies | 26.40 x 17.20 |
+| lv_mirror_n | lv_mirror(kind="nmos", w 2, l 1, fingers 2, ratio 1) | IN OUT S B | 6 sg13_lv_nmos in D R O O R D | 13.13 x 6.48 |
+| lv_mirror_p | lv_mirror(kind="pmos", w 4, l 1, fingers 2, ratio 2) | IN OUT S B | 8 sg13_lv_pmos in D O R O O R O D | 18.13 x 9.08 |
+| switch_triple | switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N VSW | 3 sg13_lv_pmos | 10.20 x 5.20 |
+| cascode_triple | cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.30 x 5.00 |
+| guard_ring | guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
+| dummy_edge | rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
+
+The sizes are those that `python -m mamtri.build` prints. In the order columns D is a dummy, R a reference finger and O an output finger.
+
+## Common-centroid rows
+
+All matched rows are one row of devices. centroid_order takes the unit count of each device and returns a mirror-symmetric order whose two halves interleave the devices as evenly as the counts allow (A B B A, A B A B B A B A, B A B B B B A B for 2 and 6 units). Every device then has its centroid in the middle of the row, so a linear gradient along the row cancels. At most one device may have an odd unit count, and it takes the middle. Two or more odd counts have no mirror-symmetric order and are refused. A one-row order does not cancel a gradient across the row, and a two-dimensional cross-coupled quad is not built yet.
+
+Every row has one dummy at each end at the row's own pitch, placed by dummy_edge, and a closed guard ring around the whole row. A dummy has every terminal on the ring's net.
+
+## npn13G2 rows
+
+npn_array draws one npn13G2 (Nx = 1) for each letter of its order and wires the units of a letter as one device. Each letter gets its own collector bus on metal2 above the row and its own base bus on metal2 below it, 1 um apart. A stub crosses the other letters' buses on metal1 and drops its via only on its own bus. The emitters share one metal3 bus over the row, or with common_emitter=False each letter has its own metal3 track. A row of one letter keeps the ports of npn_quad, which the unit cell places three times. npn_pair is the differential input pair of the next release's comparator.
+
+The kit's npn13G2 mismatch is 10% of IS per instance whatever its size, so matching comes from separate instances, and a device is always a set of Nx = 1 units.
+
+## rppd arrays
+
+rppd_array draws resistors A, B, C and so on, each of the same number of equal rppd segments, in one common-centroid row. Each resistor runs in series from left to right, with joints alternating between the top and the bottom heads. Two neighbouring segments of one resistor join with a metal1 strap across their heads. Other joints leave each head on a metal2 stub and run on a metal3 track 0.4 um wide outside the heads, and tracks that do not overlap share a level. Each resistor's free heads carry its ports. rppd_resistor is the one-resistor case, which the unit cell uses for its degeneration.
+
+## sg13_lv mirror
+
+lv_mirror draws a reference device of `fingers` fingers and an output device of `fingers * ratio` fingers, interleaved by centroid_order, from one-finger PCells. The reference drain is tied to the gate line inside the cell. Drains rise on metal1 to an IN and an OUT track on metal2, sources to an S bus on metal3 above them. The nmos mirror sits in a p-tap ring and the pmos mirror in an n-tap ring with its n-well, and the ring is the body port B. Each finger is its own PCell with its own diffusion, so there is no shared source or drain. The PCell draws no contacts for widths under 0.3 um that are an odd number of 5 nm steps, and lv_mirror refuses those.
+
+## Guard ring and dummy edge
+
+guard_ring draws a closed p-tap or n-tap ring around any set of boxes at a clearance that may differ in x and y, and an n-tap ring also gets an n-well over itself and everything inside (0.4 um beyond the ring). A p-tap ring outside an n-well keeps 0.5 um from the well. dummy_edge places dummy copies of a device at an array's pitch past its edge. The guard_ring cell puts one pmos inside an n-tap ring inside a p-tap ring, and the dummy_edge cell is a row of three dummy rppd segments in a p-tap ring.
+
+## Layout rule check
+
+`python -m mamtri.rules GDS ...` reads layouts only and checks that every group of npn13G2 devices and every rppd array has a dummy on each edge and a closed p-tap guard ring. `make test` runs it on every layout in build/gds.
+
+| Term | Meaning in the check |
+|---|---|
+| Device | An npn13G2 is a TRANS (26/0) shape. An rppd is a PolyRes (128/0) body with the poly heads that touch it |
+| Group | Devices of one kind whose outlines lie within 3 um of each other, joined transitively |
+| Row, column | Devices of a group whose centres share y (or x) within 0.1 um |
+| Dummy | Every metal1 shape inside the device's outline is on a net that reaches a contacted p-tap |
+| Closed ring | A contacted p-tap (Activ with pSD, outside NWell) whose merged shape has a hole that holds the whole group |
+
+A group passes when a closed ring holds it, and when the first and last device of each row are dummies. A group of two or more rows also needs a dummy at each end of every column. Each violation is printed with the group's and the device's location in the cell's own um.
+
+| Line | Meaning | Exit status |
+|---|---|---|
+| PASS | Every group has its ring and edge dummies | 0 |
+| FAIL | Followed by one line for each violation | 1 |
+| NONE | The layout holds no npn13G2 and no rppd, so nothing was checked | 0 |
+| ERROR | A missing, unreadable or empty file, or more than one top cell | 2 |
+
+The check does not look at n-tap rings, at rings around MOS devices or MIM capacitors, or at the metal1 of the ring itself. It does not check that the dummies stand at the array's pitch. A device that carries no TRANS or PolyRes shape is not seen. The planted fault guard_ring_opened (tests/faults/guard_ring_opened.patch) leaves the top side of every ring one grid step short of its right side, and the check must then report "no closed, contacted p-tap ring".
