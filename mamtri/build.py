@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from functools import partial
 
 import klayout.db as db
 
@@ -12,6 +13,8 @@ BLOCKS = {
     "rppd_resistor": primitives.rppd_resistor,
     "switch_triple": primitives.switch_triple,
     "cascode_triple": primitives.cascode_triple,
+    "cmim_array": primitives.cmim_array,
+    "cmim_array_wide": partial(primitives.cmim_array, name="cmim_array_wide", columns=4, rows=1),
 }
 
 

@@ -5,14 +5,18 @@ import klayout.db as db
 
 from mamtri import kit
 
-# CUT RULES (SG13G2 Layout Rules: Cont, Via1, Via2)
+# CUT RULES (SG13G2 Layout Rules: Cont, Via1, Vn, TV1)
+# array: (count, space), the wider space that a block of more than count rows and columns needs one way (b1 rules)
 CUTS = {
-    "cont": {"size": 0.16, "space": 0.18},
-    "via1": {"size": 0.19, "space": 0.22},
-    "via2": {"size": 0.19, "space": 0.22},
+    "cont": {"size": 0.16, "space": 0.18, "array": (4, 0.20)},
+    "via1": {"size": 0.19, "space": 0.22, "array": (3, 0.29)},
+    "via2": {"size": 0.19, "space": 0.22, "array": (3, 0.29)},
+    "via3": {"size": 0.19, "space": 0.22, "array": (3, 0.29)},
+    "via4": {"size": 0.19, "space": 0.22, "array": (3, 0.29)},
+    "topvia1": {"size": 0.42, "space": 0.42, "enclosure": 0.42},  # TV1.d, TopMetal1 around it
 }
-METALS = ["metal1", "metal2", "metal3"]
-VIA_BELOW = {"metal2": "via1", "metal3": "via2"}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+VIA_BELOW = {"metal2": "via1", "metal3": "via2", "metal4": "via3", "metal5": "via4", "topmetal1": "topvia1"}
 ENCLOSURE = 0.05  # every metal around every cut, so end-cap rules hold in any direction
 TAP_WIDTH = 0.40
 TAP_IMPLANT = 0.10
@@ -75,16 +79,20 @@ class Canvas:
     def cuts(self, cut, x1, y1, x2, y2):
         """Fill the box with as many cuts as fit, centred, and return their count."""
         size, space = CUTS[cut]["size"], CUTS[cut]["space"]
-        pitch = size + space
-        columns = int(math.floor((x2 - x1 - size) / pitch + 1e-9)) + 1
-        rows = int(math.floor((y2 - y1 - size) / pitch + 1e-9)) + 1
+        fit = lambda room, pitch: int(math.floor((room - size) / pitch + 1e-9)) + 1
+        pitch = x_pitch = size + space
+        columns, rows = fit(x2 - x1, pitch), fit(y2 - y1, pitch)
         if columns < 1 or rows < 1:
             raise DrawError(f"no {cut} fits in ({x1}, {y1}, {x2}, {y2})")
-        x0 = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        count, wide = CUTS[cut].get("array") or (math.inf, space)
+        if columns > count and rows > count:
+            x_pitch = size + wide
+            columns = fit(x2 - x1, x_pitch)
+        x0 = snap((x1 + x2 - (columns - 1) * x_pitch - size) / 2)
         y0 = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
-                x = round(x0 + column * pitch, 3)
+                x = round(x0 + column * x_pitch, 3)
                 y = round(y0 + row * pitch, 3)
                 self.rect(cut, x, y, round(x + size, 3), round(y + size, 3))
         return columns * rows
@@ -94,11 +102,12 @@ class Canvas:
         low, high = METALS.index(bottom), METALS.index(top)
         if high <= low:
             raise DrawError(f"stack from {bottom} to {top}")
-        e = ENCLOSURE
         for index in range(low, high + 1):
             self.rect(METALS[index], x1, y1, x2, y2)
             if index > low:
-                self.cuts(VIA_BELOW[METALS[index]], round(x1 + e, 3), round(y1 + e, 3), round(x2 - e, 3), round(y2 - e, 3))
+                cut = VIA_BELOW[METALS[index]]
+                e = CUTS[cut].get("enclosure", ENCLOSURE)
+                self.cuts(cut, round(x1 + e, 3), round(y1 + e, 3), round(x2 - e, 3), round(y2 - e, 3))
         return (x1, y1, x2, y2)
 
     def contact(self, base, x1, y1, x2, y2, metal=True):

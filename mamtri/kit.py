@@ -22,8 +22,16 @@ LAYERS = {
     "via2": (29, 0),
     "metal3": (30, 0),
     "nwell": (31, 0),
+    "mim": (36, 0),
     "thickgateox": (44, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
     "text": (63, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "vmim": (129, 0),
 }
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25

@@ -11,6 +11,10 @@ def rppd(width, length):
     return devices.RPPD(devices.IhpResParams(w=width * µ, l=length * µ))
 
 
+def cmim(width, length):
+    return devices.CAP_CMIM(devices.IhpCapParams(w=width * µ, l=length * µ))
+
+
 def lv_pmos(width, length, fingers=1):
     return devices.LV_PMOS(devices.IhpMosParams(w=width * µ, l=length * µ, ng=fingers))
 
