@@ -21,6 +21,8 @@ BLOCKS = {
     "lv_mirror_p": partial(primitives.lv_mirror, name="lv_mirror_p", kind="pmos", width=4.0, length=1.0, fingers=2, ratio=2),
     "guard_ring": primitives.guard_rings,
     "dummy_edge": primitives.rppd_dummy_edge,
+    "cmim_array": primitives.cmim_array,
+    "cmim_array_wide": partial(primitives.cmim_array, name="cmim_array_wide", columns=4, rows=1),
 }
 
 

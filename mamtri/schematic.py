@@ -15,6 +15,10 @@ def lv_nmos(width, length, fingers=1):
     return devices.LV_NMOS(devices.IhpMosParams(w=width * µ, l=length * µ, ng=fingers))
 
 
+def cmim(width, length):
+    return devices.CAP_CMIM(devices.IhpCapParams(w=width * µ, l=length * µ))
+
+
 def lv_pmos(width, length, fingers=1):
     return devices.LV_PMOS(devices.IhpMosParams(w=width * µ, l=length * µ, ng=fingers))
 
