@@ -10,7 +10,7 @@ from mamtri import build, kit, primitives
 from mamtri.draw import DrawError, dbu
 
 PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSW", "VSS"]
-METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3"}
+METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4", (67, 25): "metal5", (126, 25): "topmetal1"}
 
 
 def netlist(module):
