@@ -2,7 +2,7 @@
 
 Mamtri is a Python library of SG13G2 layout primitives and the current-steering blocks built from them. Every block is one Python generator that returns both its schematic (an Hdl21 module, written out as a SPICE netlist) and its layout (klayout.db, placing the kit's SG13_dev PCells and drawing the wiring). Nothing that is built is committed.
 
-The first block is a tri-level current-steering DAC array of 16 signal cells and 4 dummy cells, with a 20 uA unit current at 16 MS/s and a 320 MHz sub-interval clock. Its unit cell, idac_unit, is drawn and passes DRC, LVS and extraction, and the DEM reference (mamtri.dem) writes the thermometer-code stimuli in tests/cases. The benches, the bias and the array follow, and signoff/pending lists what is still open.
+The first block is a tri-level current-steering DAC array of 16 signal cells and 4 dummy cells, with a 20 uA unit current at 16 MS/s and a 320 MHz sub-interval clock. Its unit cell, idac_unit, and every primitive are drawn and pass DRC, LVS and extraction, and the DEM reference (mamtri.dem) writes the thermometer-code stimuli in tests/cases. The benches, the bias and the array follow, and signoff/pending lists what is still open.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ Two commands, from the repository's root on a fresh machine of the project's kin
 | Command | What it does |
 |---|---|
 | `make` | Creates the venv (.venv) and builds every netlist and layout into build/ |
-| `make test` | Runs the tests, then `signoff run` on every configuration, and prints signoff/pending |
+| `make test` | Runs the tests and the layout rule check on every built layout, then `signoff run` on every configuration, and prints signoff/pending |
 
 `.ci/run` calls both with an empty HOME.
 
@@ -29,7 +29,8 @@ Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv,
 | mamtri/kit.py | Kit access: PDK_ROOT, layers, the SG13_dev PCells |
 | mamtri/draw.py | Drawing: boxes, cuts, via stacks, taps, guard rings, port labels |
 | mamtri/schematic.py | Hdl21 devices and modules |
-| mamtri/primitives.py | npn quad, rppd resistor, switch triple, cascode triple |
+| mamtri/primitives.py | Common-centroid npn13G2 rows (quad, pair), rppd arrays, sg13_lv mirrors, cap_cmim arrays, switch and cascode triples, guard rings and dummy edges (doc/primitives.md) |
+| mamtri/rules.py | `python -m mamtri.rules GDS ...`, the layout rule check for edge dummies and closed guard rings of every npn13G2 group and rppd array |
 | mamtri/cells.py | The unit cell idac_unit |
 | mamtri/build.py | `python -m mamtri.build` writes build/gds and build/spice |
 | mamtri/extracted.py | Wiring capacitance of single nets in an extracted netlist |
@@ -37,6 +38,6 @@ Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv,
 | studies/ | ngspice decks run by `make study-unit-op` and `make study-dump-feed` on the extracted cell |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli, tests/fixtures files taken from elsewhere |
-| doc/ | Design notes (unit_cell.md, dem.md), the generated load-step table and the design review |
+| doc/ | Design notes (unit_cell.md, primitives.md, dem.md), the generated load-step table and the design review |
 
 Every port is labelled in the top cell on its metal layer with datatype 25, with a pin shape on datatype 2.

@@ -14,6 +14,8 @@ Every block of Mamtri is built from a small set of primitives in mamtri/primitiv
 | rppd_array_three | rppd_array(resistors=3, segments=2) | PLUS_A MINUS_A ... PLUS_C MINUS_C VSS | 3 x 2 segments in A B C C B A, 2 dummies | 26.40 x 17.20 |
 | lv_mirror_n | lv_mirror(kind="nmos", w 2, l 1, fingers 2, ratio 1) | IN OUT S B | 6 sg13_lv_nmos in D R O O R D | 13.13 x 6.48 |
 | lv_mirror_p | lv_mirror(kind="pmos", w 4, l 1, fingers 2, ratio 2) | IN OUT S B | 8 sg13_lv_pmos in D O R O O R O D | 18.13 x 9.08 |
+| cmim_array | cmim_array(columns=2, rows=2, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 12 dummies around them | 34.28 x 34.28 |
+| cmim_array_wide | cmim_array(columns=4, rows=1, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 14 dummies around them | 49.08 x 26.88 |
 | switch_triple | switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N VSW | 3 sg13_lv_pmos | 10.20 x 5.20 |
 | cascode_triple | cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.30 x 5.00 |
 | guard_ring | guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
@@ -40,6 +42,12 @@ rppd_array draws resistors A, B, C and so on, each of the same number of equal r
 ## sg13_lv mirror
 
 lv_mirror draws a reference device of `fingers` fingers and an output device of `fingers * ratio` fingers, interleaved by centroid_order, from one-finger PCells. The reference drain is tied to the gate line inside the cell. Drains rise on metal1 to an IN and an OUT track on metal2, sources to an S bus on metal3 above them. The nmos mirror sits in a p-tap ring and the pmos mirror in an n-tap ring with its n-well, and the ring is the body port B. Each finger is its own PCell with its own diffusion, so there is no shared source or drain. The PCell draws no contacts for widths under 0.3 um that are an odd number of 5 nm steps, and lv_mirror refuses those.
+
+## cap_cmim array
+
+cmim_array draws columns x rows live MIM units (Metal5 bottom plate, TopMetal1 top plate) in parallel, with one ring of dummy units at the same pitch on every side (7.4 um for 5 um units) and a p-tap guard ring around it all. A TopMetal1 plane over the live units is PLUS, so the level above lands on it from TopMetal2. MINUS is a Metal5 plane led out through one gap in the bottom dummy row. Each dummy ties both plates to the ring through one stack from metal1 to TopMetal1 on a tab that faces outward. Units are refused below 1.14 um a side, below 1.3 um2, and above the PCell's 8 pF.
+
+Canvas.stack climbs to TopMetal1 with the cut rules of the SG13G2 layout rules (Via3 and Via4 as Via2, TopVia1 0.42 um cuts at 0.42 um), and a block of more than 3 x 3 vias or 4 x 4 contacts is drawn at the wider spacing of V*.b1 and Cnt.b1. Every Via4 keeps 0.81 um from the MIM (MIM.i of Magic's rules), which the KLayout deck does not check.
 
 ## Guard ring and dummy edge
 
