@@ -181,3 +181,11 @@ def test_violation_outranks_nothing_to_check_in_exit_status(tmp_path):
     layout.write(str(empty))
     assert rules.main([bad, str(empty)]) == 1
     assert rules.main([str(empty), bad]) == 1
+
+
+def test_end_device_with_only_base_and_emitter_tied_is_not_a_dummy(tmp_path):
+    def draw(layout, canvas):
+        inner = npn_group(layout, canvas, ["AAAD"])
+        canvas.rect("metal1", -0.3, round(inner[1] - 0.1, 3), 0.3, 0.77)
+    report = rules.check(written(tmp_path, draw))
+    assert len(report.violations) == 1 and "on the left" in report.violations[0]
