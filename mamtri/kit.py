@@ -21,6 +21,7 @@ LAYERS = {
     "metal2": (10, 0),
     "psd": (14, 0),
     "via1": (19, 0),
+    "trans": (26, 0),
     "via2": (29, 0),
     "metal3": (30, 0),
     "nwell": (31, 0),
@@ -33,6 +34,7 @@ LAYERS = {
     "metal5": (67, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "polyres": (128, 0),
     "vmim": (129, 0),
 }
 PIN_DATATYPE = 2

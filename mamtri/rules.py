@@ -5,27 +5,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-# GDS LAYERS
-LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "metal2": (10, 0),
-    "psd": (14, 0),
-    "via1": (19, 0),
-    "trans": (26, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "nwell": (31, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "polyres": (128, 0),
-}
+from mamtri import kit
+
 CONDUCTORS = ["tap", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1"]
 GROUP_GAP = 3.0  # um between device outlines that still makes them one array
 ROW_TOLERANCE = 0.1  # um between centres that still puts devices in one row or column
@@ -106,7 +87,7 @@ def read(path):
 
 
 def region(layout, top, name):
-    index = layout.find_layer(*LAYERS[name])
+    index = layout.find_layer(*kit.LAYERS[name])
     if index is None:
         return db.Region()
     result = db.Region(top.begin_shapes_rec(index))
@@ -120,7 +101,7 @@ def netlist(layout, top):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name in ["activ", "psd", "nwell"] + CONDUCTORS[1:]:
-        index = layout.find_layer(*LAYERS[name])
+        index = layout.find_layer(*kit.LAYERS[name])
         if index is None:
             layers[name] = db.Region()
             l2n.register(layers[name], name)
