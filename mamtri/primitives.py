@@ -137,11 +137,10 @@ def rppd_dummy_edge(layout, name="dummy_edge", count=3, width=2.0, length=11.6, 
     canvas = Canvas.new(layout, name)
     device = kit.pcell(layout, "rppd", w=f"{width}u", l=f"{length}u")
     origins = dummy_edge(canvas, device, (0.0, 0.0), round(width + RPPD_GAP, 3), count)
-    ring, inner = guard_ring(canvas, [(0.0, 0.0, round(origins[-1][0] + width, 3), length)], clearance=(1.2, 1.5))
+    ring, inner = guard_ring(canvas, [(0.0, 0.0, round(origins[-1][0] + width, 3), length)], clearance=RPPD_CLEARANCE)
     for index, (x, _) in enumerate(origins):
         schematic.add(module, f"rd{index}", schematic.rppd(width, length), p="VSS", n="VSS", b="VSS")
-        canvas.rect("metal1", round(x + 0.5, 3), round(inner[1] - 0.1, 3), round(x + width - 0.5, 3), -0.13)
-        canvas.rect("metal1", round(x + 0.5, 3), round(length + 0.13, 3), round(x + width - 0.5, 3), round(inner[3] + 0.1, 3))
+        rppd_dummy_ties(canvas, x, width, length, inner)
     if labels:
         ring_label(canvas, "VSS", ring, inner)
     return Block(name, module, canvas, ports, {"ring": ring, "inner": inner})
@@ -282,11 +281,18 @@ def npn_pair(layout, name="npn_pair", units=2, labels=True):
 # RPPD SEGMENTS
 RPPD_HEAD = 0.61  # PCell implant and EXTBlock beyond the body at each end
 RPPD_GAP = 1.0  # poly to poly between segments
+RPPD_CLEARANCE = (1.2, 1.5)  # row to the inner edge of its ring
 RPPD_INSET = 0.3  # via stacks and stubs on a head, from the segment's sides
 TRACK_WIDTH = 0.4
 TRACK_OFFSET = 0.4  # head metal1 to the nearest track
 TRACK_PITCH = 0.8
 LETTERS = string.ascii_uppercase
+
+
+def rppd_dummy_ties(canvas, x, width, length, inner):
+    """Metal1 from both heads of the dummy segment at x out to the ring whose inner box is given."""
+    canvas.rect("metal1", round(x + 0.5, 3), round(inner[1] - 0.1, 3), round(x + width - 0.5, 3), -0.13)
+    canvas.rect("metal1", round(x + 0.5, 3), round(length + 0.13, 3), round(x + width - 0.5, 3), round(inner[3] + 0.1, 3))
 
 
 def rppd_resistor(layout, name="rppd_resistor", segments=10, width=2.0, length=11.6, labels=True):
@@ -387,7 +393,7 @@ def rppd_row(layout, name, order, width, length, labels):
     # RING
     right = round(lefts[-1] + width, 3)
     body = (0.0, round(-depth["bottom"] * TRACK_PITCH, 3), right, round(length + depth["top"] * TRACK_PITCH, 3))
-    ring, inner = guard_ring(canvas, [body], clearance=(1.2, 1.5))
+    ring, inner = guard_ring(canvas, [body], clearance=RPPD_CLEARANCE)
 
     # SEGMENTS IN SERIES
     nets = {}
@@ -424,8 +430,7 @@ def rppd_row(layout, name, order, width, length, labels):
     for index, (slot, x) in enumerate(zip(slots, lefts)):
         if slot == "dummy":
             schematic.add(module, f"rd{index}", schematic.rppd(width, length), p="VSS", n="VSS", b="VSS")
-            canvas.rect("metal1", round(x + 0.5, 3), round(inner[1] - 0.1, 3), round(x + width - 0.5, 3), -0.13)
-            canvas.rect("metal1", round(x + 0.5, 3), round(length + 0.13, 3), round(x + width - 0.5, 3), round(inner[3] + 0.1, 3))
+            rppd_dummy_ties(canvas, x, width, length, inner)
 
     if labels:
         for port in ports[:-1]:
@@ -494,7 +499,7 @@ def cmim_array(layout, name="cmim_array", columns=2, rows=2, width=5.0, length=5
     for parameter, side in (("width", width), ("length", length)):
         if side < CMIM_MIN_SIDE:
             raise DrawError(f"cmim_array {parameter} {side} um is below the cmim minimum of {CMIM_MIN_SIDE} um")
-        if abs(snap(side) - side) > 1e-9:
+        if not on_grid(side, kit.GRID):
             raise DrawError(f"cmim_array {parameter} {side} um is off the {kit.GRID} um grid")
     if width * length < CMIM_MIN_AREA:
         raise DrawError(f"cmim_array width x length {width} x {length} um is under the MIM area of {CMIM_MIN_AREA} um2")
