@@ -74,7 +74,7 @@ class Reader:
     def where(self, position=None):
         return f"{self.source}:{(self.position if position is None else position) + 1}"
 
-    def next_line(self, context):
+    def next_line(self, context=""):
         if self.position >= len(self.lines):
             raise RawError(f"{self.source}: file ends {context}")
         line = self.lines[self.position]
@@ -95,6 +95,11 @@ class Reader:
         return found
 
     # HEADER
+    @staticmethod
+    def header_line(line):
+        key, colon, _ = line.partition(":")
+        return bool(colon) and key.strip().lower() in HEADERS
+
     def header(self):
         start = self.position
         fields = {}
@@ -120,6 +125,27 @@ class Reader:
             raise RawError(f"{self.where(start)}: plot header lacks {', '.join(REQUIRED[name] for name in missing)}")
         return fields
 
+    def block_values(self, block, plot, point):
+        # float() alone would also take digit underscores, which no simulator writes
+        try:
+            if "_" not in "".join(block):
+                if not plot.complex:
+                    return [float(line) for line in block]
+                pairs = [line.split(",") for line in block]
+                if all(len(pair) == 2 for pair in pairs):
+                    return [complex(float(real), float(imaginary)) for real, imaginary in pairs]
+        except ValueError:
+            pass
+
+        # slow path, only to name the fault
+        for offset, line in enumerate(block):
+            where = self.where(self.position + offset)
+            words = line.split()
+            if len(words) != 1:
+                raise RawError(f"{where}: point {point} of plot {plot.name!r} has {offset + 1} values, expected {len(plot.names)}")
+            value(words[0], plot.complex, where)
+        raise RawError(f"{self.where()}: point {point} of plot {plot.name!r} not understood")
+
     def plot(self):
         fields = self.header()
         flags = [word.lower() for word in fields["flags"].split()]
@@ -133,6 +159,7 @@ class Reader:
         plot = Plot(title=fields["title"], name=fields["plotname"], flags=kinds[0], names=[], types=[])
 
         # VARIABLES
+        seen = set()
         for expected in range(variables):
             where = self.where()
             words = self.next_line(f"in the Variables list of plot {plot.name!r}").split()
@@ -140,12 +167,15 @@ class Reader:
                 raise RawError(f"{where}: variable {expected} of {variables} expected, found {' '.join(words)!r}")
             if int(words[0]) != expected:
                 raise RawError(f"{where}: variable {words[0]} where {expected} was expected")
-            if words[1].lower() in (name.lower() for name in plot.names):
+            if words[1].lower() in seen:
                 raise RawError(f"{where}: variable {words[1]} is listed twice")
+            seen.add(words[1].lower())
             plot.names.append(words[1])
             plot.types.append(words[2])
         where = self.where()
         line = self.next_line(f"before the Values of plot {plot.name!r}")
+        if line.strip().lower() == "binary:":
+            raise RawError(f"{where}: binary raw file, write it with 'set filetype=ascii'")
         if line.strip().lower() != "values:":
             words = line.split()
             if len(words) >= 3 and words[0].isdigit():
@@ -153,33 +183,30 @@ class Reader:
             raise RawError(f"{where}: 'Values:' expected, found {line!r}")
 
         # VALUES
-        plot.values = [[] for _ in range(variables)]
+        rows = []
         for point in range(points):
-            if not self.skip_blank():
+            if not self.skip_blank() or self.header_line(self.lines[self.position]):
                 raise RawError(f"{self.source}: Values of plot {plot.name!r} end after {point} of {points} points")
             where = self.where()
-            words = self.next_line("").split()
+            words = self.next_line().split()
             if len(words) == 1 and point > 0:
                 raise RawError(f"{where}: point {point - 1} of plot {plot.name!r} has more than {variables} values")
             if len(words) != 2 or not words[0].isdigit():
                 raise RawError(f"{where}: point {point} of plot {plot.name!r} expected, found {' '.join(words)!r}")
             if int(words[0]) != point:
                 raise RawError(f"{where}: point {words[0]} where {point} was expected in plot {plot.name!r}")
-            plot.values[0].append(value(words[1], plot.complex, where))
-            for variable in range(1, variables):
-                if self.position >= len(self.lines):
-                    raise RawError(f"{self.source}: Values of plot {plot.name!r} end inside point {point}")
-                where = self.where()
-                words = self.next_line("").split()
-                if len(words) != 1:
-                    raise RawError(f"{where}: point {point} of plot {plot.name!r} has {variable} values, expected {variables}")
-                plot.values[variable].append(value(words[0], plot.complex, where))
+            block = self.lines[self.position:self.position + variables - 1]
+            row = [value(words[1], plot.complex, where)] + self.block_values(block, plot, point)
+            if len(block) < variables - 1:
+                raise RawError(f"{self.source}: Values of plot {plot.name!r} end inside point {point}")
+            self.position += len(block)
+            rows.append(row)
+        plot.values = [list(column) for column in zip(*rows)] if rows else [[] for _ in range(variables)]
 
         # what follows must be a new plot
         if self.skip_blank():
             line = self.lines[self.position]
-            key = line.partition(":")[0].strip().lower()
-            if key not in HEADERS:
+            if not self.header_line(line):
                 raise RawError(f"{self.where()}: plot {plot.name!r} has more values than {points} points of {variables} variables: {line.strip()!r}")
         return plot
 
