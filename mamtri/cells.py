@@ -2,7 +2,7 @@ from mamtri import primitives, schematic
 from mamtri.draw import Canvas
 from mamtri.primitives import Block, moved
 
-UNIT_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSW", "VSS"]
+UNIT_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
 
 # FLOORPLAN (um, origin at the first quad's row of devices)
 QUAD_PITCH = 10.5  # neighbouring quads share one side of their rings
@@ -10,7 +10,7 @@ QUADS = 3
 RESISTOR_ORIGIN = (2.6, -19.6)
 SWITCH_ORIGIN = (21.0, 29.6)
 BASE_TRUNK = (4.2, 4.8)
-COLLECTOR_TRUNK = (29.6, 30.2)
+COLLECTOR_TRUNK = (30.1, 30.7)
 EMITTER_TRUNK = (6.1, 7.1)
 
 
@@ -35,7 +35,7 @@ def idac_unit(layout, name="idac_unit"):
     sx, sy = SWITCH_ORIGIN
     cy = round(sy + primitives.CASCODE_RISE, 3)
     canvas.place(switches.cell, sx, sy)
-    schematic.place(module, "switches", switches.module, COL="col", UPP="upp", UPN="upn", UPZ="upz", SWP_N="SWP_N", SWN_N="SWN_N", SWZ_N="SWZ_N", VSW="VSW")
+    schematic.place(module, "switches", switches.module, COL="col", UPP="upp", UPN="upn", UPZ="upz", SWP_N="SWP_N", SWN_N="SWN_N", SWZ_N="SWZ_N")
     canvas.place(cascodes.cell, sx, cy)
     schematic.place(module, "cascodes", cascodes.module, OUTP="OUTP", OUTN="OUTN", DUMP="DUMP", UPP="upp", UPN="upn", UPZ="upz", VCAS="VCAS", VSS="VSS")
 
@@ -80,7 +80,5 @@ def idac_unit(layout, name="idac_unit"):
     canvas.label("VB", "metal2", (base[0], round(base[3] - 0.6, 3), base[2], base[3]))
     gate = moved(cascodes.anchors["VCAS"], sx, cy)
     canvas.label("VCAS", "metal2", (gate[0], gate[1], round(gate[0] + 0.4, 3), gate[3]))
-    tie = moved(switches.anchors["tie"], sx, sy)
-    canvas.label("VSW", "metal1", (round(tie[0] + 0.02, 3), round(tie[1] + 0.02, 3), round(tie[2] - 0.02, 3), round(tie[3] - 0.02, 3)))
     canvas.label("VSS", "metal1", (round(quad_ring[0] + 0.02, 3), round(quad_ring[1] + 0.02, 3), round(quad_ring[0] + 0.38, 3), round(quad_ring[3] - 0.02, 3)))
     return Block(name, module, canvas, UNIT_PORTS)

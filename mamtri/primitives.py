@@ -586,8 +586,12 @@ def cmim_array(layout, name="cmim_array", columns=2, rows=2, width=5.0, length=5
 
 
 # SWITCH AND CASCODE COLUMNS
-COLUMN_PITCH = 3.0
+COLUMN_PITCH = 3.25  # leaves NW.b1 between the switch wells
 CASCODE_RISE = 3.6  # hv device origin above the switch origin
+WELL_SPACE = 1.8  # NW.b1, p-well between n-wells on different nets
+TIE_SIDE = (0.40, 0.36)  # one contact, over the 0.122 um2 of Act.d
+TIE_ENCLOSURE = 0.24  # NW.e
+PSD_TIE_SPACE = 0.03  # pSD.d1, pSD to N+Activ inside the well
 PATHS = ["P", "N", "Z"]
 OUTPUTS = ["OUTP", "OUTN", "DUMP"]
 UPPER = ["UPP", "UPN", "UPZ"]
@@ -627,42 +631,60 @@ def strip_landing(canvas, centre, y):
     return canvas.stack(round(centre - 0.145, 3), round(y - 0.145, 3), round(centre + 0.145, 3), round(y + 0.145, 3), "metal1", "metal2")
 
 
+def switch_well(layout, device, shape):
+    """The n-tap above a switch's upper strip and the n-well over the device and the tap, both in
+    the device's own coordinates."""
+    activ = union(layer_boxes(device, layout, "activ"))
+    implant = union(layer_boxes(device, layout, "psd"))
+    own = union(layer_boxes(device, layout, "nwell"))
+    bottom = snap_up(max(activ[3] + ACTIV_SPACE, implant[3] + PSD_TIE_SPACE))
+    half = round(TIE_SIDE[0] / 2, 3)
+    tie = (round(shape.upper - half, 3), bottom, round(shape.upper + half, 3), round(bottom + TIE_SIDE[1], 3))
+    well = (min(own[0], round(tie[0] - TIE_ENCLOSURE, 3)), own[1], max(own[2], round(tie[2] + TIE_ENCLOSURE, 3)), round(tie[3] + TIE_ENCLOSURE, 3))
+    return tie, well
+
+
 def switch_triple(layout, name="switch_triple", width=2.0, length=0.13, labels=True):
-    """Three sg13_lv_pmos switches sharing their collector-side strip, in one n-well tied to VSW."""
-    ports = ["COL"] + UPPER + CONTROLS + ["VSW"]
+    """Three sg13_lv_pmos switches sharing their collector-side strip, each in an n-well of its own
+    tied to its upper strip."""
+    ports = ["COL"] + UPPER + CONTROLS
     module = schematic.module(name, ports)
     canvas = Canvas.new(layout, name)
     device = kit.pcell(layout, "pmos", w=f"{width}u", l=f"{length}u", ng="1")
     shape = fingers(layout, device)
+    tie, well = switch_well(layout, device, shape)
+    if COLUMN_PITCH - (well[2] - well[0]) < WELL_SPACE - 1e-9:
+        raise DrawError(f"switch_triple l={length} um: wells {well[2] - well[0]:.3f} um wide leave less than {WELL_SPACE} um between them")
 
     # DEVICES
     origins = [round(index * COLUMN_PITCH, 3) for index in range(3)]
-    controls, uppers = [], []
+    controls, uppers, ties, wells = [], [], [], []
     for index, x in enumerate(origins):
         canvas.place(device, x, 0.0)
-        schematic.add(module, f"m{PATHS[index].lower()}", schematic.lv_pmos(width, length), d=UPPER[index], g=CONTROLS[index], s="COL", b="VSW")
+        schematic.add(module, f"m{PATHS[index].lower()}", schematic.lv_pmos(width, length), d=UPPER[index], g=CONTROLS[index], s="COL", b=UPPER[index])
         pad = gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length)
         controls.append(canvas.rect("metal2", pad[0], -2.6, pad[2], pad[3]))
         strip = round(x + shape.upper, 3)
         uppers.append(canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3)))
+
+    # WELLS AND TIES
+    # Each tie sits on its switch's upper strip, the source while the switch conducts.
+    for x in origins:
+        ties.append(moved(tie, x, 0.0))
+        canvas.tap(*ties[-1], kind="n")
+        wells.append(canvas.rect("nwell", *moved(well, x, 0.0)))
 
     # COLLECTOR BAR
     for x in origins:
         strip_landing(canvas, round(x + shape.lower, 3), round(width / 2, 3))
     collector = canvas.rect("metal2", round(origins[0] - 0.6, 3), round(width / 2 - 0.145, 3), round(origins[-1] + 3.2, 3), round(width / 2 + 0.145, 3))
 
-    # WELL AND TIE
-    tie = (-0.6, -1.6, round(origins[-1] + 1.4, 3), -1.1)
-    canvas.tap(*tie, kind="n")
-    canvas.rect("nwell", -1.0, -2.0, round(origins[-1] + 1.8, 3), round(width + 0.31, 3))
-
     if labels:
         canvas.label("COL", "metal2", collector)
         for index in range(3):
             canvas.label(UPPER[index], "metal1", (uppers[index][0], round(width + 0.2, 3), uppers[index][2], uppers[index][3]))
             canvas.label(CONTROLS[index], "metal2", (controls[index][0], -2.6, controls[index][2], -2.2))
-        canvas.label("VSW", "metal1", (round(tie[0] + 0.02, 3), round(tie[1] + 0.02, 3), round(tie[2] - 0.02, 3), round(tie[3] - 0.02, 3)))
-    anchors = {"COL": collector, "tie": tie, "upper_strip": shape.upper}
+    anchors = {"COL": collector, "upper_strip": shape.upper, "ties": ties, "wells": wells}
     for index in range(3):
         anchors[UPPER[index]] = uppers[index]
         anchors[CONTROLS[index]] = controls[index]

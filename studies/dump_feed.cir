@@ -9,26 +9,26 @@ idac_unit x 20 with every cell in 0, DUMP fed through 10 kOhm and through 50 Ohm
 
 * CELLS AND FEEDS
 * Twenty separate instances, because one instance with m=20 gave other currents here (59 uA from VB, not 150 uA).
-xcell0 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell1 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell2 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell3 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell4 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell5 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell6 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell7 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell8 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell9 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell10 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell11 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell12 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell13 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell14 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell15 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell16 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell17 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell18 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
-xcell19 outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xcell0 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell1 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell2 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell3 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell4 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell5 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell6 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell7 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell8 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell9 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell10 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell11 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell12 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell13 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell14 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell15 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell16 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell17 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell18 outp outn dump swp swn swz vb vcas 0 idac_unit
+xcell19 outp outn dump swp swn swz vb vcas 0 idac_unit
 vcm cm 0 1.65
 vsensep cm outp 0
 vsensen cm outn 0
@@ -38,7 +38,6 @@ vcontroln swn 0 1.75
 vcontrolz swz 0 0
 vbase vb 0 0.987
 vcascode vcas 0 2.1
-vswitch vsw 0 1.75
 
 .control
 op

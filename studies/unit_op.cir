@@ -7,7 +7,7 @@ idac_unit operating point at tt on the extracted cell, ideal bench sources
 .include ../build/extracted/idac_unit.spice
 
 * DUT AND FEEDS
-xunit outp outn dump swp swn swz vb vcas vsw 0 idac_unit
+xunit outp outn dump swp swn swz vb vcas 0 idac_unit
 vcm cm 0 1.65
 vsensep cm outp 0
 vsensen cm outn 0
@@ -17,7 +17,6 @@ vcontroln swn 0 1.75
 vcontrolz swz 0 1.75
 vbase vb 0 0.96
 vcascode vcas 0 2.1
-vswitch vsw 0 1.75
 
 .control
 op

@@ -9,7 +9,7 @@ import pytest
 from mamtri import build, kit, primitives
 from mamtri.draw import DrawError, dbu
 
-PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSW", "VSS"]
+PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
 METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4", (67, 25): "metal5", (126, 25): "topmetal1"}
 
 
@@ -122,6 +122,41 @@ def test_cascode_source_meets_switch_strip():
         below, above = switches.anchors[upper], cascodes.anchors[upper]
         assert (below[0], below[2]) == (above[0], above[2])
         assert below[3] == pytest.approx(above[1] + primitives.CASCODE_RISE)
+
+
+def region(block, name):
+    shapes = db.Region(block.cell.begin_shapes_rec(kit.layer(block.canvas.layout, name)))
+    shapes.merge()
+    return shapes
+
+
+def test_every_switch_bulk_on_its_own_upper_net(blocks):
+    lines = netlist(blocks["switch_triple"].module).splitlines()
+    nets = sorted(lines[index + 1].strip() for index, line in enumerate(lines) if line.startswith("xm"))
+    assert nets == ["+ UPN SWN_N COL UPN", "+ UPP SWP_N COL UPP", "+ UPZ SWZ_N COL UPZ"]
+    assert "VSW" not in blocks["switch_triple"].ports
+
+
+def test_switch_wells_apart_each_with_its_own_tap(blocks):
+    block = blocks["switch_triple"]
+    wells = [db.Region(well) for well in region(block, "nwell").each()]
+    assert len(wells) == 3
+    for index, well in enumerate(wells):
+        for other in wells[index + 1:]:
+            assert well.separation_check(other, dbu(primitives.WELL_SPACE)).is_empty()
+
+    # each upper strip reaches exactly one n-tap, inside a well of its own
+    taps = (region(block, "activ") - region(block, "psd")) & region(block, "nwell")
+    metal = region(block, "metal1")
+    holders = []
+    for upper in primitives.UPPER:
+        strip = db.Region(db.Box(*(dbu(value) for value in block.anchors[upper])))
+        joined = [piece for piece in metal.each() if not (db.Region(piece) & strip).is_empty()]
+        assert len(joined) == 1, upper
+        tap = taps & db.Region(joined[0])
+        assert tap.count() == 1, upper
+        holders += [index for index, well in enumerate(wells) if (tap - well).is_empty()]
+    assert sorted(holders) == [0, 1, 2]
 
 
 def test_multi_finger_device_is_refused():

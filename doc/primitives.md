@@ -16,8 +16,8 @@ Every block of Mamtri is built from a small set of primitives in mamtri/primitiv
 | lv_mirror_p | lv_mirror(kind="pmos", w 4, l 1, fingers 2, ratio 2) | IN OUT S B | 8 sg13_lv_pmos in D O R O O R O D | 18.13 x 9.08 |
 | cmim_array | cmim_array(columns=2, rows=2, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 12 dummies around them | 34.28 x 34.28 |
 | cmim_array_wide | cmim_array(columns=4, rows=1, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 14 dummies around them | 49.08 x 26.88 |
-| switch_triple | switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N VSW | 3 sg13_lv_pmos | 10.20 x 5.20 |
-| cascode_triple | cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.30 x 5.00 |
+| switch_triple | switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N | 3 sg13_lv_pmos, each in its own n-well on its UPP, UPN or UPZ | 10.30 x 5.53 |
+| cascode_triple | cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.80 x 5.00 |
 | guard_ring | guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
 | dummy_edge | rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
 
@@ -48,6 +48,12 @@ lv_mirror draws a reference device of `fingers` fingers and an output device of 
 cmim_array draws columns x rows live MIM units (Metal5 bottom plate, TopMetal1 top plate) in parallel, with one ring of dummy units at the same pitch on every side (7.4 um for 5 um units) and a p-tap guard ring around it all. A TopMetal1 plane over the live units is PLUS, so the level above lands on it from TopMetal2. MINUS is a Metal5 plane led out through one gap in the bottom dummy row. Each dummy ties both plates to the ring through one stack from metal1 to TopMetal1 on a tab that faces outward. Units are refused below 1.14 um a side, below 1.3 um2, and above the PCell's 8 pF.
 
 Canvas.stack climbs to TopMetal1 with the cut rules of the SG13G2 layout rules (Via3 and Via4 as Via2, TopVia1 0.42 um cuts at 0.42 um), and a block of more than 3 x 3 vias or 4 x 4 contacts is drawn at the wider spacing of V*.b1 and Cnt.b1. Every Via4 keeps 0.81 um from the MIM (MIM.i of Magic's rules), which the KLayout deck does not check.
+
+## Switch and cascode triples
+
+switch_triple draws three one-finger sg13_lv_pmos switches at a 3.25 um pitch, with their collector-side strips joined by a metal2 bar (COL). Each switch has an n-well of its own, tied through a one-contact n-tap on its upper strip (UPP, UPN or UPZ), so the bulk of a conducting switch is its source. The n-tap sits just above the device on the strip, and the well is the PCell's own well grown over it. Wells on different nets keep the 1.8 um of NW.b1 between them, and switch_triple refuses a length whose wells would come closer.
+
+cascode_triple draws three sg13_hv_nmos under one thick-oxide region at the same pitch. Each source strip lines up with the upper strip of the switch below it, so the unit cell joins the two with one straight metal1 strip.
 
 ## Guard ring and dummy edge
 

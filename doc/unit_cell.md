@@ -1,6 +1,6 @@
 # Unit cell idac_unit
 
-The unit cell sinks one unit current from OUTP, OUTN or DUMP. Twelve npn13G2 devices share one emitter node over an rppd degeneration resistor and set the current from VB. A triple of sg13_lv_pmos switches steers the collector current into one of three paths, and an sg13_hv_nmos cascode on VCAS sits on top of each path. The switch gates swing between VSS (on) and VSW (off).
+The unit cell sinks one unit current from OUTP, OUTN or DUMP. Twelve npn13G2 devices share one emitter node over an rppd degeneration resistor and set the current from VB. A triple of sg13_lv_pmos switches steers the collector current into one of three paths, and an sg13_hv_nmos cascode on VCAS sits on top of each path. The switch gates swing between VSS (on) and the off level VSW of the switch drivers.
 
 ## Devices
 
@@ -8,12 +8,14 @@ The unit cell sinks one unit current from OUTP, OUTN or DUMP. Twelve npn13G2 dev
 |---|---|---|---|---|
 | quad0 to quad2 | npn13G2 | Nx = 1 | 3 x 4 live, 3 x 2 dummies | C = col, B = VB, E = emit |
 | degeneration | rppd | w = 2 um, l = 11.6 um a segment | 10 live in series, 2 dummies | emit to VSS |
-| switches | sg13_lv_pmos | w = 2 um, l = 0.13 um, ng = 1 | 3 | col to upp, upn, upz; n-well on VSW |
+| switches | sg13_lv_pmos | w = 2 um, l = 0.13 um, ng = 1 | 3 | col to upp, upn, upz; bulk of each on its own upp, upn or upz |
 | cascodes | sg13_hv_nmos | w = 2 um, l = 0.45 um, ng = 1 | 3 | upp, upn, upz to OUTP, OUTN, DUMP; gates on VCAS |
 
 The degeneration is 116 um of 2 um wide rppd, about 15.4 kOhm with the contact heads (260 Ohm per square on 57.8 squares, plus 17.5 Ohm a head). Every dummy device has all its terminals on VSS.
 
-The switch n-well is tied to VSW and not to each switch's source. One well for the three switches keeps the well capacitance off the switch-to-cascode nodes, and VSW is the highest voltage that any switch terminal sees. The sizes are a starting point, and the benches of the next issue set them.
+Each switch sits in an n-well of its own, tied through a one-contact n-tap to its upper strip (upp, upn or upz). The upper strip is the side towards the cascode and the source while the switch conducts. A shared well on VSW would hold the on switch's bulk at 1.8 V to 2.05 V while its gate sits at VSS, beyond the 1.65 V that the SG13G2 Process Specification allows an sg13_lv device (VGS <= 1.65 V at 125 C, sections 2.1 to 2.3). With the bulk on the source, gate to bulk is the switch's own VGS.
+
+The cost is the well's junction to the substrate, which now loads the switch-to-cascode node. We keep the well as small as the device allows: the PCell's own well grown upwards over the n-tap, 1.43 um x 3.24 um. The n-tap sits on the upper strip in the gap below the cascode, so the node gains no strip length. Wells on different nets keep 1.8 um of p-well between them (NW.b1), which sets the column pitch to 3.25 um. The sizes are a starting point, and the benches of the next issue set them.
 
 ## Ports
 
@@ -24,7 +26,6 @@ The switch n-well is tied to VSW and not to each switch's source. One well for t
 | SWP_N, SWN_N, SWZ_N | metal2 | Switch controls, low = on |
 | VB | metal2 | npn base line |
 | VCAS | metal2 | Cascode gate line |
-| VSW | metal1 | Switch-off level and switch n-well |
 | VSS | metal1 | Guard rings, substrate, RE return |
 
 The port order of the netlist is the order of this table.
@@ -34,10 +35,10 @@ The port order of the netlist is the order of this table.
 The cell is 43.65 um x 58.80 um (printed by `make`). From the bottom up:
 - the rppd resistor in its own p-tap ring, joined to the quads' rings by three metal1 straps;
 - three npn quads, each a row of four live devices between two dummies in a closed p-tap ring, with neighbouring quads sharing one side of their rings;
-- the switch triple in its n-well with an n-tap for VSW;
+- the switch triple, each switch in its own n-well with an n-tap on its upper strip;
 - the cascode triple under one thick-oxide region, with a p-tap on each side.
 
-Each quad gathers its collectors on a metal2 bus above the devices, its bases on a metal2 bus below, and its emitters on a metal3 bus over the devices. Three trunks join the quads: VB on metal2 at the left, the collector node on metal2 at the right, and the emitter node on metal3 down to the resistor. Each switch's upper strip lines up with its cascode's source strip, so the switch-to-cascode node is one straight metal1 strip. The three output paths are the same drawing at a 3 um pitch, and the collector trunk and the VCAS bar join outside the three columns (test_output_paths_identical compares the columns shape by shape on the diffusion, poly, contact, metal1, via1 and metal2 layers).
+Each quad gathers its collectors on a metal2 bus above the devices, its bases on a metal2 bus below, and its emitters on a metal3 bus over the devices. Three trunks join the quads: VB on metal2 at the left, the collector node on metal2 at the right, and the emitter node on metal3 down to the resistor. Each switch's upper strip lines up with its cascode's source strip, so the switch-to-cascode node is one straight metal1 strip. The three output paths are the same drawing at a 3.25 um pitch, and the collector trunk and the VCAS bar join outside the three columns (test_output_paths_identical compares the columns shape by shape on the diffusion, poly, contact, metal1, via1 and metal2 layers).
 
 ## Figures
 
@@ -47,19 +48,23 @@ Area, device count and total wiring capacitance come from the sign-off run `sign
 |---|---|---|
 | Area | 2566.6 um2 | sign-off run, idac_unit.area_um2 |
 | Devices matched in LVS | 36 (18 npn13G2, 12 rppd, 3 pmos, 3 hv nmos) | sign-off run, lvs |
-| Wiring capacitance, whole cell | 91.6 fF | sign-off run, idac_unit.wiring_fF |
-| Wiring capacitance of upp, upn, upz | 0.783 fF, 0.782 fF, 0.785 fF | make wiring |
-| Wiring capacitance of col | 18.8 fF | make wiring |
+| Wiring capacitance, whole cell | 91.1 fF | sign-off run, idac_unit.wiring_fF |
+| Wiring capacitance of upp, upn, upz | 0.897 fF, 0.888 fF, 0.895 fF | make wiring |
+| Wiring capacitance of col | 19.0 fF | make wiring |
 | Wiring capacitance of emit | 16.1 fF | make wiring |
-| Wiring capacitance of OUTP, OUTN, DUMP | 0.430 fF, 0.426 fF, 0.438 fF | make wiring |
+| Wiring capacitance of OUTP, OUTN, DUMP | 0.429 fF, 0.424 fF, 0.437 fF | make wiring |
 | Unit current at tt, VB = 0.96 V, VCAS = 2.1 V | 18.41 uA | make study-unit-op |
 | VB for 20 uA at tt | 0.987 V (interpolated between 0.985 V and 0.990 V) | make study-unit-op |
 | V(emit) at 18.41 uA | 0.283 V | make study-unit-op |
-| Off-path current into OUTN, switch gate at 1.75 V | 0.76 pA | make study-unit-op |
+| Off-path current into OUTN, switch gate at 1.75 V | 1.26 pA | make study-unit-op |
 
-The switch-to-cascode nodes carry 0.78 fF of wiring. The junctions of the two strips (0.68 um2 and 4.68 um each in the extracted netlist) come on top, and the settle bench of the next issue measures the total against the 4 fF target.
+The switch-to-cascode nodes carry 0.90 fF of wiring. The cascode's source junction (0.68 um2 and 4.68 um in the extracted netlist) comes on top. The switch's own junction on the node is shorted by its bulk tie, and its collector-side junction now lies between col and the node.
 
-As a hand check of the wiring figure we take upp with the coefficients of the kit's Magic extraction rules. The 1.6 um of metal1 strip over field gives 9 aF of area and 127 aF of fringe. The strip couples sideways to the switch's other strip (196 aF over 2 um at 0.35 um), to the cascode's drain strip (94 aF), to the cascode gate pad (67 aF) and to the collector landing (37 aF), and metal2 crossings add about 5 aF. That is 0.54 fF, and 0.85 fF if the strip's fringe over its own diffusion (8 um of edge) counts as over field. The extracted 0.78 fF lies between the two, and half or twice it would not.
+The extracted netlist holds no junction for the switch wells, because Magic's SG13G2 extraction rules give the n-well no capacitance. Each well is 4.63 um2 with 9.34 um of edge. The kit's ddnwpsub diode (diodes.lib) of that size gives 6.6 fF at 1.9 V of reverse bias in ngspice (10.3 fF at 0 V), and 3.5 fF of it is a corner term that the model adds whatever the size. That model is characterised on an isolation box and not on a plain n-well, so we take the figure as an estimate only. It is large against the 4 fF target, so the benches must add the well junction to each node by hand, and the settle bench of the next issue measures the total.
+
+As a hand check of the wiring figure we take upp with the coefficients of the kit's Magic extraction rules. The 1.6 um of metal1 strip over field gives 9 aF of area and 127 aF of fringe. The strip couples sideways to the switch's other strip (196 aF over 2 um at 0.35 um), to the cascode's drain strip (94 aF), to the cascode gate pad (67 aF) and to the collector landing (37 aF), and metal2 crossings add about 5 aF. That is 0.54 fF, and 0.85 fF if the strip's fringe over its own diffusion (8 um of edge) counts as over field. The 0.78 fF extracted with the three switches in one well on VSW lay between the two, and half or twice it would not.
+
+With the well on upp, what lies over the well now counts on upp. The gate poly and pad outside the diffusion give 86 aF to SWP_N (17 aF before), and the collector bar adds 47 aF to col. The rest is 28 aF more to VCAS near the n-tap and 42 aF more to VSS. These replace the 80 aF that the strip had to the VSW well and bring upp from 0.78 fF to 0.90 fF.
 
 As a hand check of the operating point, 10 segments of 11.6 um on 2.006 um of effective width give 15.04 kOhm, and 20 heads add 0.35 kOhm. With 15.39 kOhm, 0.283 V at the emitter is 18.41 uA, which equals the collector current that the run printed to within the base current.
 
