@@ -21,7 +21,7 @@ First review
      - Array at ss_hot, all 20 cells in 0: 0.26 uA to 0.48 uA into OUTP (1.3% to 2.4% of a unit), because the off node floats to 1.22 V to 1.42 V, above a 1.08 V gate
      - serious
      - Switch gates swing VSS to VSW, about 0.3 V above the highest off node. Array row measured with every cell in 0; unit-cell row 0.01%
-     - Open: states bench at ss_hot and ss_cold (idac_unit:spec:zero_state). The drawn switches take their off level and their n-well from the VSW port
+     - Open: states bench at ss_hot and ss_cold (idac_unit:spec:zero_state). The drawn switches take their off level from VSW at their gates, and each switch's n-well is tied to its own upper strip
    * - 2
      - Array at ss_hot, one cell in +1 and 19 in 0: Rout 5.7 MOhm, 4.3 MOhm with VCAS 25 mV high
      - serious
@@ -36,7 +36,7 @@ First review
      - ss_hot, 0 to +1 with a 2/0.4 um switch: settling 1.25 ns at 50 ps overlap, 2.13 ns at 150 ps, 1.69 ns with 5 fF more on each switch node
      - serious
      - Overlap 0 to 50 ps with both ends benched; low on-resistance switches; switch-node capacitance near 4 fF
-     - Layout: switches drawn at l = 0.13 um, each switch-to-cascode node one straight metal1 strip with 0.78 fF of wiring (signoff extract, doc/unit_cell.md). Open: settle bench (idac_unit:spec:settle)
+     - Layout: switches drawn at l = 0.13 um, each switch-to-cascode node one straight metal1 strip with 0.90 fF of wiring (signoff extract, doc/unit_cell.md), plus the junction of the switch's own n-well, which the extraction leaves out. Open: settle bench (idac_unit:spec:settle)
    * - 5
      - tt, +1 to 0 at a 2 ps step: the trapezoidal method makes the output current flip by 2.6 uA each step for about 1 ns
      - serious
@@ -51,7 +51,7 @@ First review
      - ss_cold, replica without cascode: VCE 1.71 V; with the switch, 3.6 uA of IREF escaped into VDD
      - serious
      - Replica is the whole cell path, IREF entering at the replica cascode's drain; no well current from VDD
-     - Open: bias (idac:*). The unit cell has no VDD connection, and its only n-well is on VSW
+     - Open: bias (idac:*). The unit cell has no VDD connection, and its n-wells are on the switch-to-cascode nodes
    * - 8
      - tt, filter inside the replica loop: a 10% IREF step swings the loop node toward 5.1 V with a 5 us ring
      - serious
@@ -108,7 +108,7 @@ These cases were found by reading the plan and the specification, without simula
      - Every cell in 0: DUMP must carry 20 x 20 uA = 400 uA, and a 10 kOhm feed from 1.65 V supplies 165 uA at most, so DUMP falls towards VSS and the npn devices saturate. The zero-state, rout, noise, mismatch and settle benches then measure at a false collector voltage
      - serious
      - Every bench feeds DUMP from its own vcm source through 50 Ohm or less (20 mV at 400 uA) and fails when DUMP leaves 1.65 V by more than 50 mV. The dump-short fault still moves the dump cascode's drain onto OUTP, so the short carries current through the 0 V sense source of OUTP
-     - ``make study-dump-feed`` at tt with ideal VB = 0.987 V, VCAS = 2.1 V and VSW = 1.75 V: through 10 kOhm, DUMP sits at 0.626 V, VCE is 6.5 mV and VB supplies 150 uA; through 50 Ohm, DUMP sits at 1.630 V, VCE is 0.721 V and VB supplies 0.58 uA. Open for the benches: the reasons of the idac_unit:spec rows carry the rule
+     - ``make study-dump-feed`` at tt with ideal VB = 0.987 V, VCAS = 2.1 V and the off gates at 1.75 V: through 10 kOhm, DUMP sits at 0.499 V, VCE is 6.5 mV and VB supplies 138 uA; through 50 Ohm, DUMP sits at 1.630 V, VCE is 0.726 V and VB supplies 0.58 uA. Open for the benches: the reasons of the idac_unit:spec rows carry the rule
    * - 3
      - VSW feeds 60 switch drivers, and a load step of 20 changes takes about 1 pC, which drops a 5 pF rail by 0.2 V out of its 0.3 V margin. No bench switches more than one cell, so a VSW generator good for 20 uA passes every row while the off switches leak in use
      - serious

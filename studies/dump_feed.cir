@@ -8,7 +8,7 @@ idac_unit x 20 with every cell in 0, DUMP fed through 10 kOhm and through 50 Ohm
 .param rfeed=10k
 
 * CELLS AND FEEDS
-* Twenty separate instances, because one instance with m=20 gave other currents here (59 uA from VB, not 150 uA).
+* Twenty separate instances, because one instance with m=20 gave other currents here (50 uA from VB, not 138 uA).
 xcell0 outp outn dump swp swn swz vb vcas 0 idac_unit
 xcell1 outp outn dump swp swn swz vb vcas 0 idac_unit
 xcell2 outp outn dump swp swn swz vb vcas 0 idac_unit
