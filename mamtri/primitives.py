@@ -587,7 +587,6 @@ def cmim_array(layout, name="cmim_array", columns=2, rows=2, width=5.0, length=5
 
 # SWITCH AND CASCODE COLUMNS
 COLUMN_PITCH = 3.25  # leaves NW.b1 between the switch wells
-CASCODE_RISE = 3.6  # hv device origin above the switch origin
 WELL_SPACE = 1.8  # NW.b1, p-well between n-wells on different nets
 TIE_SIDE = (0.40, 0.36)  # one contact, over the 0.122 um2 of Act.d
 TIE_ENCLOSURE = 0.24  # NW.e
@@ -665,7 +664,7 @@ def switch_triple(layout, name="switch_triple", width=2.0, length=0.13, labels=T
         pad = gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length)
         controls.append(canvas.rect("metal2", pad[0], -2.6, pad[2], pad[3]))
         strip = round(x + shape.upper, 3)
-        uppers.append(canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3)))
+        uppers.append(canvas.rect("metal1", round(strip - 0.08, 3), round(width / 2, 3), round(strip + 0.08, 3), round(width + 0.6, 3)))
 
     # WELLS AND TIES
     # Each tie sits on its switch's upper strip, the source while the switch conducts.
@@ -710,9 +709,9 @@ def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source
         schematic.add(module, f"mc{PATHS[index].lower()}", schematic.hv_nmos(width, length), d=OUTPUTS[index], g="VCAS", s=UPPER[index], b="VSS")
         pads.append(gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length))
         source = round(x + shape.lower, 3)
-        sources.append(canvas.rect("metal1", round(source - 0.08, 3), -1.0, round(source + 0.08, 3), 1.0))
+        sources.append(canvas.rect("metal1", round(source - 0.08, 3), -1.0, round(source + 0.08, 3), round(width / 2, 3)))
         strip = round(x + shape.upper, 3)
-        canvas.rect("metal1", round(strip - 0.08, 3), 1.0, round(strip + 0.08, 3), round(width + 0.6, 3))
+        canvas.rect("metal1", round(strip - 0.08, 3), round(width / 2, 3), round(strip + 0.08, 3), round(width + 0.6, 3))
         landing = strip_landing(canvas, strip, round(width + 0.45, 3))
         outputs.append(canvas.rect("metal2", landing[0], landing[1], landing[2], round(width + 2.0, 3)))
     gate_bar = canvas.rect("metal2", round(origins[0] - 1.2, 3), pads[0][1], round(origins[-1] + 2.1, 3), pads[0][3])

@@ -1,4 +1,5 @@
 import io
+import re
 import tomllib
 from collections import Counter
 
@@ -6,10 +7,12 @@ import hdl21 as h
 import klayout.db as db
 import pytest
 
-from mamtri import build, kit, primitives
-from mamtri.draw import DrawError, dbu
+from mamtri import build, cells, kit, primitives, rules
+from mamtri.draw import DrawError, dbu, snap
 
 PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
+NWELL_TO_HV_ACTIV = 0.62  # NW.d1
+COLUMN_HALF = 1.2  # holds one column's shapes and none of the bar ends outside the columns
 METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4", (67, 25): "metal5", (126, 25): "topmetal1"}
 
 
@@ -79,20 +82,28 @@ def test_primitive_ports_labelled(blocks):
         assert sorted(labels(block)) == sorted(block.ports), block.name
 
 
-def test_output_paths_identical(unit):
+def output_paths_identical(unit):
+    """Compare the three switch-and-cascode columns shape by shape, each in a window around its
+    switch-to-cascode strip."""
     layout = unit.canvas.layout
-    x, y = 21.0, 29.6
+    half = COLUMN_HALF
     windows = []
-    for index in range(3):
-        left = x + index * primitives.COLUMN_PITCH - 0.4
-        windows.append(db.Box(dbu(round(left, 3)), dbu(round(y - 1.0, 3)), dbu(round(left + 2.6, 3)), dbu(round(y + 8.0, 3))))
+    for node in ("upp", "upn", "upz"):
+        strip = unit.anchors[node]
+        centre = (strip[0] + strip[2]) / 2
+        windows.append(db.Box(dbu(snap(centre - half)), dbu(round(strip[1] - 2.0, 3)), dbu(snap(centre + half)), dbu(unit.anchors["OUTP"][3])))
     for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2"):
         shapes = db.Region(unit.cell.begin_shapes_rec(kit.layer(layout, name)))
         shapes.merge()
         first = (shapes & db.Region(windows[0])).moved(-windows[0].left, 0)
+        assert not first.is_empty(), name
         for window in windows[1:]:
             other = (shapes & db.Region(window)).moved(-window.left, 0)
             assert (first ^ other).is_empty(), name
+
+
+def test_output_paths_identical(unit):
+    output_paths_identical(unit)
 
 
 def test_odd_segment_count_is_refused():
@@ -121,7 +132,13 @@ def test_cascode_source_meets_switch_strip():
     for upper in primitives.UPPER:
         below, above = switches.anchors[upper], cascodes.anchors[upper]
         assert (below[0], below[2]) == (above[0], above[2])
-        assert below[3] == pytest.approx(above[1] + primitives.CASCODE_RISE)
+
+
+def test_switch_to_cascode_node_is_one_straight_strip(unit):
+    metal = db.Region(unit.cell.begin_shapes_rec(kit.layer(unit.canvas.layout, "metal1")))
+    for node in ("upp", "upn", "upz"):
+        strip = db.Region(db.Box(*(dbu(value) for value in unit.anchors[node])))
+        assert (strip - metal).is_empty(), node
 
 
 def region(block, name):
@@ -170,3 +187,82 @@ def test_every_built_block_is_a_signoff_cell():
     with open("signoff/idac_unit.toml", "rb") as stream:
         cells = tomllib.load(stream)["library"]["cells"]
     assert sorted(cells) == sorted(build.BLOCKS)
+
+
+# UNIT CELL SIZES
+VARIANTS = {
+    "unit_default": {},
+    "unit_narrow": {"quads": 2, "switch_width": 3.0},
+    "unit_short": {"segments": 6, "cascode_width": 1.0},
+}
+
+
+@pytest.fixture(scope="module", params=sorted(VARIANTS))
+def variant(request):
+    sizes = VARIANTS[request.param]
+    return sizes, cells.idac_unit(kit.new_layout(), request.param, **sizes)
+
+
+def test_variant_keeps_ports_labelled(variant):
+    _, block = variant
+    assert block.ports == PLAN_PORTS
+    assert sorted(labels(block)) == sorted(PLAN_PORTS)
+
+
+def test_variant_devices_follow_sizes(variant):
+    sizes, block = variant
+    text = netlist(block.module)
+    per_module = {chunk.split()[0]: devices(chunk) for chunk in text.split(".SUBCKT ")[1:]}
+    assert per_module[block.name][f"{block.name}_npn_quad"] == sizes.get("quads", 3)
+    assert per_module[f"{block.name}_rppd"]["rppd"] == sizes.get("segments", 10) + 2
+    switches = text.split(f".SUBCKT {block.name}_switches")[1].split(".ENDS")[0]
+    cascodes = text.split(f".SUBCKT {block.name}_cascodes")[1].split(".ENDS")[0]
+    assert f"w='{sizes.get('switch_width', 2.0):g}u'" in switches
+    assert f"w='{sizes.get('cascode_width', 2.0):g}u'" in cascodes
+
+
+def test_variant_passes_layout_rule_check(variant, tmp_path):
+    sizes, block = variant
+    path = tmp_path / f"{block.name}.gds"
+    build.write_gds(block, str(path))
+    report = rules.check(str(path))
+    assert not report.violations
+    assert len(report.groups) == sizes.get("quads", 3) + 1
+
+
+def test_variant_output_paths_identical(variant):
+    output_paths_identical(variant[1])
+
+
+def test_variant_switch_to_cascode_nodes_straight(variant):
+    _, block = variant
+    metal = db.Region(block.cell.begin_shapes_rec(kit.layer(block.canvas.layout, "metal1")))
+    for node in ("upp", "upn", "upz"):
+        assert (db.Region(db.Box(*(dbu(value) for value in block.anchors[node]))) - metal).is_empty(), node
+
+
+def test_variant_switch_wells_clear_of_cascodes(variant):
+    _, block = variant
+    wells = region(block, "nwell")
+    cascodes = region(block, "activ") & region(block, "thickgateox")
+    assert not cascodes.is_empty()
+    assert wells.separation_check(cascodes, dbu(NWELL_TO_HV_ACTIV)).is_empty()
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"switch_width": -1.0}, "switch_width=-1.0"),
+    ({"cascode_width": 0.0}, "cascode_width=0.0"),
+    ({"switch_width": 12.0}, "from 0.5 um to 10.0 um"),
+    ({"switch_width": 2.002}, "off the 0.005 um grid"),
+    ({"cascode_width": "2"}, "cascode_width='2'"),
+    ({"quads": 0}, "quads=0: a whole number of at least 1"),
+    ({"quads": 2.0}, "quads=2.0"),
+    ({"quads": True}, "quads=True"),
+    ({"segments": 0}, "segments=0: a whole number of at least 2"),
+    ({"segments": 7}, "even number of segments"),
+])
+def test_bad_unit_size_is_refused(sizes, message):
+    layout = kit.new_layout()
+    with pytest.raises(DrawError, match=re.escape(message)):
+        cells.idac_unit(layout, **sizes)
+    assert not layout.has_cell("idac_unit")

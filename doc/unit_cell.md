@@ -40,6 +40,26 @@ The cell is 43.65 um x 58.80 um (printed by `make`). From the bottom up:
 
 Each quad gathers its collectors on a metal2 bus above the devices, its bases on a metal2 bus below, and its emitters on a metal3 bus over the devices. Three trunks join the quads: VB on metal2 at the left, the collector node on metal2 at the right, and the emitter node on metal3 down to the resistor. Each switch's upper strip lines up with its cascode's source strip, so the switch-to-cascode node is one straight metal1 strip. The three output paths are the same drawing at a 3.25 um pitch, and the collector trunk and the VCAS bar join outside the three columns (test_output_paths_identical compares the columns shape by shape on the diffusion, poly, contact, metal1, via1 and metal2 layers).
 
+The placement is computed from each block's bounding box and anchors, so that a change of size needs no new coordinates:
+- Neighbouring quads are one ring height less one ring side apart (10.5 um by default).
+- The resistor's ring sits 0.6 um below the lowest quad's ring, with PLUS centred under the emitter trunk. Three metal1 straps, 1 um wide, join the two rings, the outer ones 1 um inside the span that both rings cover.
+- The VB and collector trunks are 0.6 um wide and run 0.8 um beyond the ends of the quads' buses. The emitter trunk is 1 um wide and starts 0.5 um inside the left end of the emitter buses.
+- The switch controls end 0.6 um above the top quad's ring, and the switch triple sits where its collector bar ends on the collector trunk.
+- The cascode triple sits where its source strips meet the switches' upper strips.
+
+## Sizes
+
+idac_unit takes four sizes as keyword arguments. The defaults give the cell described here.
+
+| Parameter | Default | Allowed | Sets |
+|---|---|---|---|
+| quads | 3 | whole number, 1 or more | npn quads, four live npn13G2 each |
+| segments | 10 | even whole number, 2 or more | rppd segments of the degeneration, in series |
+| switch_width | 2 um | 0.5 um to 10 um on the 5 nm grid | w of each sg13_lv_pmos switch |
+| cascode_width | 2 um | 0.5 um to 10 um on the 5 nm grid | w of each sg13_hv_nmos cascode |
+
+Any other value raises a DrawError that names the parameter. Below 0.5 um the switches' collector bar would come closer than M2.b to their gate pads.
+
 ## Figures
 
 Area, device count and total wiring capacitance come from the sign-off run `signoff run signoff/idac_unit.toml` of this issue, the wiring capacitance of single nets from `make wiring` (mamtri.extracted on the netlist of `signoff extract`), and the operating point from `make study-unit-op` on the extracted cell.
@@ -48,10 +68,10 @@ Area, device count and total wiring capacitance come from the sign-off run `sign
 |---|---|---|
 | Area | 2566.6 um2 | sign-off run, idac_unit.area_um2 |
 | Devices matched in LVS | 36 (18 npn13G2, 12 rppd, 3 pmos, 3 hv nmos) | sign-off run, lvs |
-| Wiring capacitance, whole cell | 91.1 fF | sign-off run, idac_unit.wiring_fF |
+| Wiring capacitance, whole cell | 90.6 fF | sign-off run, idac_unit.wiring_fF |
 | Wiring capacitance of upp, upn, upz | 0.897 fF, 0.888 fF, 0.895 fF | make wiring |
-| Wiring capacitance of col | 19.0 fF | make wiring |
-| Wiring capacitance of emit | 16.1 fF | make wiring |
+| Wiring capacitance of col | 18.6 fF | make wiring |
+| Wiring capacitance of emit | 16.2 fF | make wiring |
 | Wiring capacitance of OUTP, OUTN, DUMP | 0.429 fF, 0.424 fF, 0.437 fF | make wiring |
 | Unit current at tt, VB = 0.96 V, VCAS = 2.1 V | 18.41 uA | make study-unit-op |
 | VB for 20 uA at tt | 0.987 V (interpolated between 0.985 V and 0.990 V) | make study-unit-op |
