@@ -82,16 +82,16 @@ def test_primitive_ports_labelled(blocks):
         assert sorted(labels(block)) == sorted(block.ports), block.name
 
 
-def output_paths_identical(unit):
-    """Compare the three switch-and-cascode columns shape by shape, each in a window around its
+def test_output_paths_identical(variant):
+    """The three switch-and-cascode columns match shape by shape, each in a window around its
     switch-to-cascode strip."""
+    _, unit = variant
     layout = unit.canvas.layout
-    half = COLUMN_HALF
     windows = []
     for node in ("upp", "upn", "upz"):
         strip = unit.anchors[node]
         centre = (strip[0] + strip[2]) / 2
-        windows.append(db.Box(dbu(snap(centre - half)), dbu(round(strip[1] - 2.0, 3)), dbu(snap(centre + half)), dbu(unit.anchors["OUTP"][3])))
+        windows.append(db.Box(dbu(snap(centre - COLUMN_HALF)), dbu(round(strip[1] - 2.0, 3)), dbu(snap(centre + COLUMN_HALF)), dbu(unit.anchors["OUTP"][3])))
     for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2"):
         shapes = db.Region(unit.cell.begin_shapes_rec(kit.layer(layout, name)))
         shapes.merge()
@@ -100,10 +100,6 @@ def output_paths_identical(unit):
         for window in windows[1:]:
             other = (shapes & db.Region(window)).moved(-window.left, 0)
             assert (first ^ other).is_empty(), name
-
-
-def test_output_paths_identical(unit):
-    output_paths_identical(unit)
 
 
 def test_odd_segment_count_is_refused():
@@ -134,7 +130,8 @@ def test_cascode_source_meets_switch_strip():
         assert (below[0], below[2]) == (above[0], above[2])
 
 
-def test_switch_to_cascode_node_is_one_straight_strip(unit):
+def test_switch_to_cascode_node_is_one_straight_strip(variant):
+    _, unit = variant
     metal = db.Region(unit.cell.begin_shapes_rec(kit.layer(unit.canvas.layout, "metal1")))
     for node in ("upp", "upn", "upz"):
         strip = db.Region(db.Box(*(dbu(value) for value in unit.anchors[node])))
@@ -228,17 +225,6 @@ def test_variant_passes_layout_rule_check(variant, tmp_path):
     report = rules.check(str(path))
     assert not report.violations
     assert len(report.groups) == sizes.get("quads", 3) + 1
-
-
-def test_variant_output_paths_identical(variant):
-    output_paths_identical(variant[1])
-
-
-def test_variant_switch_to_cascode_nodes_straight(variant):
-    _, block = variant
-    metal = db.Region(block.cell.begin_shapes_rec(kit.layer(block.canvas.layout, "metal1")))
-    for node in ("upp", "upn", "upz"):
-        assert (db.Region(db.Box(*(dbu(value) for value in block.anchors[node]))) - metal).is_empty(), node
 
 
 def test_variant_switch_wells_clear_of_cascodes(variant):
