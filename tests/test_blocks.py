@@ -58,7 +58,6 @@ def test_every_unit_port_labelled_on_metal_in_top_cell(unit):
 def test_unit_devices(unit):
     text = netlist(unit.module)
     assert "npn_quad" in text and "rppd_resistor" not in text
-    flat = Counter()
     per_module = {}
     for block in text.split(".SUBCKT ")[1:]:
         name = block.split()[0]
@@ -68,7 +67,19 @@ def test_unit_devices(unit):
     assert per_module["idac_unit_switches"]["sg13_lv_pmos"] == 3
     assert per_module["idac_unit_cascodes"]["sg13_hv_nmos"] == 3
     assert per_module["idac_unit"]["idac_unit_npn_quad"] == 3
-    assert not flat
+
+    # FLATTENED THROUGH THE HIERARCHY
+    def flatten(name):
+        total = Counter()
+        for child, count in per_module[name].items():
+            if child in per_module:
+                for device, number in flatten(child).items():
+                    total[device] += number * count
+            else:
+                total[child] += count
+        return total
+
+    assert flatten("idac_unit") == Counter({"npn13G2": 18, "rppd": 12, "sg13_lv_pmos": 3, "sg13_hv_nmos": 3})
 
 
 def test_twelve_live_npn_and_dummies_tied_low(blocks):

@@ -1,0 +1,143 @@
+idac_unit states: operating points, zero-state current and VCE with the bench bias
+.include $ROOT/benches/idac_unit/bias.inc
+
+* CELL AND FEEDS
+xdut outp outn dump swp swn swz vb vcas 0 idac_unit
+vcm cm 0 {vcm}
+vsensep cm outp 0
+vsensen cm outn 0
+vcmdump cmdump 0 {vcm}
+rdump cmdump dump 50
+
+* CONTROLS
+* The controls come from VDD logic levels (high = off) through an ideal level shifter to the VSS / VSW
+* swing, standing in for the switch drivers.
+* The inputs step at tedge with 50 ps edges and hold their DC values for the operating points.
+.param tedge=5n edge=50p
+.param p0=0 p1=0 n0=1 n1=1 z0=1 z1=1
+vlogicp logicp 0 dc {p0*vdd} pwl(0 {p0*vdd} {tedge-edge/2} {p0*vdd} {tedge+edge/2} {p1*vdd})
+vlogicn logicn 0 dc {n0*vdd} pwl(0 {n0*vdd} {tedge-edge/2} {n0*vdd} {tedge+edge/2} {n1*vdd})
+vlogicz logicz 0 dc {z0*vdd} pwl(0 {z0*vdd} {tedge-edge/2} {z0*vdd} {tedge+edge/2} {z1*vdd})
+bswp swp 0 v = v(vsw) * v(logicp) / {vdd}
+bswn swn 0 v = v(vsw) * v(logicn) / {vdd}
+bswz swz 0 v = v(vsw) * v(logicz) / {vdd}
+
+.control
+set filetype=ascii
+set appendwrite
+define max2(a, b) (a + b + abs(a - b)) / 2
+define vcepair(d, r) max2(vecmax(d), vecmax(r))
+
+* +1
+op
+let unit = i(vsensep)
+let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let dump = abs(v(dump) - v(cm))
+let offnode = max2(v(xdut.upn), v(xdut.upz))
+set unit = "$&unit" vce1 = "$&vce" dump1 = "$&dump" off1 = "$&offnode"
+write states.raw
+
+* -1
+alterparam p0=1
+alterparam p1=1
+alterparam n0=0
+alterparam n1=0
+reset
+op
+let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let dump = abs(v(dump) - v(cm))
+let offnode = max2(v(xdut.upp), v(xdut.upz))
+set vce2 = "$&vce" dump2 = "$&dump" off2 = "$&offnode"
+write states.raw
+
+* 0
+alterparam n0=1
+alterparam n1=1
+alterparam z0=0
+alterparam z1=0
+reset
+op
+let zero = max2(abs(i(vsensep)), abs(i(vsensen)))
+let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let dump = abs(v(dump) - v(cm))
+let offnode = max2(v(xdut.upp), v(xdut.upn))
+let vsw = v(vsw)
+set zero_dc = "$&zero" vce3 = "$&vce" dump3 = "$&dump" off3 = "$&offnode" vsw = "$&vsw"
+write states.raw
+
+* IREF OFF, IN 0 AND IN +1
+alterparam iref=0
+reset
+op
+let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let dump = abs(v(dump) - v(cm))
+set vce4 = "$&vce" dump4 = "$&dump"
+write states.raw
+alterparam p0=0
+alterparam p1=0
+alterparam z0=1
+alterparam z1=1
+reset
+op
+let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let dump = abs(v(dump) - v(cm))
+set vce5 = "$&vce" dump5 = "$&dump"
+write states.raw
+
+* POWER-UP RAMP IN +1
+* VHV ramps over the first 10 us and IREF from 2 us to 12 us; the filter has settled by 40 us.
+alterparam iref=20u
+alterparam ramp=1
+reset
+tran 100n 40u 0 50n uic
+let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let dump = vecmax(abs(v(dump) - v(cm)))
+meas tran unit_end find i(vsensep) at=39u
+set vce6 = "$&vce" dump6 = "$&dump"
+linearize
+write states.raw
+
+* TURN-OFF TAILS
+* +1 to 0 and -1 to 0 at 5 ns; the mean current into the output that was left, from 1.2 ns after the
+* edge to 62.5 ns after it.
+alterparam ramp=0
+alterparam p1=1
+alterparam z1=0
+reset
+tran 2p 67.5n 0 20p
+meas tran tail avg i(vsensep) from=6.2n to=67.5n
+meas tran tail_half find i(vsensep) at=5.5n
+meas tran tail_three find i(vsensep) at=8n
+meas tran tail_twenty find i(vsensep) at=25n
+let tail = abs(tail)
+let dump = vecmax(abs(v(dump) - v(cm)))
+set tail_p = "$&tail" dump7 = "$&dump"
+alterparam p0=1
+alterparam p1=1
+alterparam n0=0
+alterparam n1=1
+reset
+tran 2p 67.5n 0 20p
+meas tran tail avg i(vsensen) from=6.2n to=67.5n
+let tail = abs(tail)
+let dump = vecmax(abs(v(dump) - v(cm)))
+set tail_n = "$&tail" dump8 = "$&dump"
+
+* FIGURES
+let zero_tran = max2($tail_p, $tail_n)
+let i_zero_pct = 100 * max2($zero_dc, zero_tran) / $unit
+let i_zero_dc_pct = 100 * $zero_dc / $unit
+let i_zero_tran_pct = 100 * zero_tran / $unit
+let i_unit_ua = $unit * 1e6
+let vce_max = max2(max2(max2($vce1, $vce2), max2($vce3, $vce4)), max2($vce5, $vce6))
+let dump_mv = 1000 * max2(max2(max2($dump1, $dump2), max2($dump3, $dump4)), max2(max2($dump5, $dump6), max2($dump7, $dump8)))
+let vsw_margin_mv = 1000 * ($vsw - max2(max2($off1, $off2), $off3))
+echo "i_zero_pct = $&i_zero_pct"
+echo "i_zero_dc_pct = $&i_zero_dc_pct"
+echo "i_zero_tran_pct = $&i_zero_tran_pct"
+echo "i_unit_ua = $&i_unit_ua"
+echo "vce_max = $&vce_max"
+echo "dump_mv = $&dump_mv"
+echo "vsw_margin_mv = $&vsw_margin_mv"
+.endc
+.end
