@@ -48,10 +48,18 @@ stimuli: $(VENV)/installed
 # The studies run on the cell that signoff extracts; pipefail keeps a failed ngspice run failed behind tee.
 extract: views
 	signoff extract signoff/idac_unit.toml idac_unit
-	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/
+	mkdir -p build/studies && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/studies/ && echo "set num_threads=1" >> build/studies/.spiceinit
 
 study-%: extract
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/$(subst -,_,$*).cir | tee $(subst -,_,$*).log
 
 wiring: extract
 	$(RUN) -m mamtri.extracted build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP
+
+# SWITCH N-WELL JUNCTIONS
+# Magic extracts no n-well junction, so these rerun a bench with the kit's junction model added by hand.
+study-wells-settle: views
+	studies/with_wells.sh settle
+
+study-wells-states: views
+	studies/with_wells.sh states

@@ -21,15 +21,29 @@ bswz swz 0 v = v(vsw) * v(logicoff) / {vdd}
 * CURRENT TO VOLTAGE, 1 V PER A
 hsense sense 0 vsensep 1
 
+* THE CELL ALONE
+* A second instance takes VB from a plain source set to the bias's VB, so its figure leaves out the
+* bench bias. A controlled source would copy the bias noise too.
+vvbquiet vbquiet 0 1
+xalone outalone cm cmdump swp swn swz vbquiet vcas 0 idac_unit
+vsensealone cm outalone 0
+hsensealone sensealone 0 vsensealone 1
+
 .control
+op
+let vbop = v(vb)
+alter vvbquiet dc = vbop
 op
 let dump_mv = 1000 * abs(v(dump) - v(cm))
 let unit_ua = i(vsensep) * 1e6
 set dump_mv = "$&dump_mv" unit_ua = "$&unit_ua"
 noise v(sense) vcm dec 1 1meg 1meg
-setplot noise1
 let in_1mhz_pa = onoise_spectrum * 1e12
-echo "in_1mhz_pa = $&in_1mhz_pa"
+set in_1mhz_pa = "$&in_1mhz_pa"
+noise v(sensealone) vcm dec 1 1meg 1meg
+let in_cell_pa = onoise_spectrum * 1e12
+echo "in_1mhz_pa = $in_1mhz_pa"
+echo "in_cell_pa = $&in_cell_pa"
 echo "dump_mv = $dump_mv"
 echo "i_unit_ua = $unit_ua"
 .endc
