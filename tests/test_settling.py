@@ -1,0 +1,288 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mamtri import raw, settling
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# SYNTHETIC BENCH
+STEP = 5e-12
+EDGE = 50e-12
+VSW = 1.9
+UNIT = 20e-6
+HOLD = 5e-9
+START = 1e-9
+LOW = {"+1": "v(swp)", "-1": "v(swn)", "0": "v(swz)"}
+NAMES = ["time", "i(vsensep)", "i(vsensen)", "v(swp)", "v(swn)", "v(swz)", "v(vsw)"]
+BENCH_ORDER = ["0", "+1", "-1", "0", "-1", "+1", "0"]
+FAST, SLOW = 0.1e-9, 0.25e-9
+
+
+def write_raw(path, vectors, names=NAMES):
+    """An ascii raw file laid out as ngspice writes one transient plot."""
+    points = len(vectors["time"])
+    lines = ["Title: synthetic settle", "Date: Sun Dec 20 13:22:12  2026", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{number}\t{name}\t{'time' if name == 'time' else 'current' if name.startswith('i(') else 'voltage'}"
+              for number, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def boundaries(order, holds=None):
+    holds = holds or [HOLD] * len(order)
+    return [START + sum(holds[:index]) for index in range(1, len(order))], START + sum(holds)
+
+
+def bench(order=BENCH_ORDER, holds=None, taus=FAST, levels=None):
+    """Controls that hand over at each boundary with their 50% points on it, and outputs that move
+    from level to level as first-order steps from each boundary. taus is one time constant, or a
+    list with one {output: tau} per boundary."""
+    edges, stop = boundaries(order, holds)
+    time = np.round(np.arange(0.0, stop + STEP / 2, STEP), 15)
+    vectors = {"time": time, "v(vsw)": np.full_like(time, VSW)}
+    for state, name in LOW.items():
+        wave = np.full_like(time, 0.0 if order[0] == state else VSW)
+        for moment, before, after in zip(edges, order, order[1:]):
+            ramp = np.clip((time - moment) / EDGE + 0.5, 0.0, 1.0)
+            if after == state:
+                wave = wave * (1 - ramp)
+            elif before == state:
+                wave = wave + (VSW - wave) * ramp
+        vectors[name] = wave
+    levels = levels or {"i(vsensep)": {"+1": UNIT}, "i(vsensen)": {"-1": UNIT}}
+    for name, on in levels.items():
+        target = [on.get(state, 0.0) for state in order]
+        wave = np.full_like(time, target[0])
+        for number, moment in enumerate(edges):
+            tau = taus if np.isscalar(taus) else taus[number].get(name, FAST)
+            after = time >= moment - 1e-16
+            start = wave[np.argmax(after)]
+            wave[after] = target[number + 1] + (start - target[number + 1]) * np.exp(-(time[after] - moment) / tau)
+        vectors[name] = wave
+    return vectors
+
+
+def measure(path):
+    plots = raw.read(path)
+    return settling.measure(plots[0])
+
+
+def worst(edges):
+    return max(max(edge.settle.values()) for edge in edges)
+
+
+def run_main(folder):
+    return settling.main(["--folder", str(folder)])
+
+
+# EXPONENTIAL SETTLE
+ON = {"OUTP": "+1", "OUTN": "-1"}
+
+
+@pytest.mark.parametrize("target", [1.0e-9, 1.15e-9, 1.25e-9])
+def test_exponential_settle_is_tau_ln_100(tmp_path, target):
+    tau = target / math.log(100)
+    edges, unit, _, _ = measure(write_raw(tmp_path / "settle.data", bench(taus=tau)))
+    assert unit == pytest.approx(UNIT, rel=1e-6)
+    assert worst(edges) == pytest.approx(target, rel=0.02)
+    for edge in edges:
+        for output, value in edge.settle.items():
+            moved = (edge.before == ON[output]) != (edge.after == ON[output])
+            assert value == (pytest.approx(target, rel=0.02) if moved else 0.0)
+
+
+def test_limit_of_the_row_lies_between_the_two_cases(tmp_path):
+    under = measure(write_raw(tmp_path / "under.data", bench(taus=1.15e-9 / math.log(100))))[0]
+    past = measure(write_raw(tmp_path / "past.data", bench(taus=1.25e-9 / math.log(100))))[0]
+    assert worst(under) < 1.2e-9 < worst(past)
+
+
+def test_step_inside_the_band_settles_at_once(tmp_path):
+    levels = {"i(vsensep)": {"+1": UNIT, "0": 0.005 * UNIT}, "i(vsensen)": {"-1": UNIT}}
+    edges = measure(write_raw(tmp_path / "settle.data", bench(taus=0.5e-9, levels=levels)))[0]
+    assert (edges[2].before, edges[2].after) == ("-1", "0")
+    assert edges[2].settle["OUTP"] == 0.0
+    assert edges[2].settle["OUTN"] == pytest.approx(0.5e-9 * math.log(100), rel=0.02)
+
+
+# TRAPEZOIDAL RINGING
+def ringing(vectors, state_number, name, amplitude):
+    """Point-to-point alternation of +/- amplitude from 1 ns after a boundary to the next one."""
+    edges, _ = boundaries(BENCH_ORDER)
+    time = vectors["time"]
+    inside = (time > edges[state_number - 1] + 1e-9) & (time < edges[state_number])
+    sign = np.where(np.arange(len(time)) % 2, 1.0, -1.0)
+    vectors[name] = vectors[name] + np.where(inside, sign * amplitude * UNIT, 0.0)
+    return vectors
+
+
+def ringing_edge(tmp_path, amplitude):
+    edges = measure(write_raw(tmp_path / "settle.data", ringing(bench(), 2, "i(vsensen)", amplitude)))[0]
+    assert (edges[1].before, edges[1].after) == ("+1", "-1")
+    return edges[1], worst(edges)
+
+
+@pytest.mark.parametrize("amplitude", [0.02, 0.011])
+def test_ringing_outside_the_band_never_settles(tmp_path, amplitude):
+    edge, figure = ringing_edge(tmp_path, amplitude)
+    assert edge.settle["OUTN"] == pytest.approx(edge.end - edge.time, abs=1e-15)
+    assert figure >= HOLD - EDGE
+
+
+def test_ringing_with_steps_inside_the_band_settles(tmp_path):
+    edge, figure = ringing_edge(tmp_path, 0.004)
+    assert edge.settle["OUTN"] == pytest.approx(FAST * math.log(100), rel=0.02)
+    assert figure == pytest.approx(FAST * math.log(100), rel=0.02)
+
+
+# WORST EDGE AND OUTPUT
+# Both outputs move on the first and the last edge of this order.
+SWING_ORDER = ["+1", "-1", "0", "+1", "-1", "0", "-1", "+1"]
+
+
+@pytest.mark.parametrize("slow_edge", [0, 6])
+@pytest.mark.parametrize("slow_output", ["OUTP", "OUTN"])
+def test_worst_edge_and_output_are_picked(tmp_path, slow_edge, slow_output):
+    taus = [{} for _ in SWING_ORDER[1:]]
+    taus[slow_edge][settling.OUTPUTS[slow_output]] = SLOW
+    edges = measure(write_raw(tmp_path / "settle.data", bench(SWING_ORDER, taus=taus)))[0]
+    assert edges[slow_edge].settle[slow_output] == pytest.approx(SLOW * math.log(100), rel=0.02)
+    assert worst(edges) == edges[slow_edge].settle[slow_output]
+    others = [value for number, edge in enumerate(edges) for output, value in edge.settle.items() if (number, output) != (slow_edge, slow_output)]
+    assert max(others) == pytest.approx(FAST * math.log(100), rel=0.02)
+
+
+@pytest.mark.parametrize("outp, outn", [(SLOW, 0.2e-9), (0.2e-9, SLOW)])
+@pytest.mark.parametrize("first, last", [(1.1, 1.0), (1.0, 1.1)])
+def test_worst_of_both_outputs_on_two_edges(tmp_path, capsys, outp, outn, first, last):
+    taus = [{} for _ in SWING_ORDER[1:]]
+    taus[0] = {"i(vsensep)": outp * first, "i(vsensen)": outn * first}
+    taus[6] = {"i(vsensep)": outn * last, "i(vsensen)": outp * last}
+    write_raw(tmp_path / "settle.data", bench(SWING_ORDER, taus=taus))
+    assert run_main(tmp_path) == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+    assert float(printed["t_settle_ns"]) == pytest.approx(SLOW * max(first, last) * math.log(100) * 1e9, rel=0.02)
+
+
+# TRANSITION CHARGE
+RISE_TAU, DECAY_TAU = 0.05e-9, 0.3e-9
+
+
+def overshoot(vectors, state_number, name, share):
+    """Adds a smooth bump share UNIT (exp(-t / RISE_TAU) - exp(-t / DECAY_TAU)) from the boundary into
+    state_number of the bench order. It starts from zero, so the sampling adds no step of its own."""
+    edges, _ = boundaries(BENCH_ORDER)
+    time = vectors["time"]
+    after = time >= edges[state_number - 1] - 1e-16
+    since = time[after] - edges[state_number - 1]
+    vectors[name][after] += share * UNIT * (np.exp(-since / DECAY_TAU) - np.exp(-since / RISE_TAU))
+    return vectors
+
+
+def hand_charge(share):
+    window = settling.TSUB
+    return share * UNIT * (DECAY_TAU * (1 - math.exp(-window / DECAY_TAU)) - RISE_TAU * (1 - math.exp(-window / RISE_TAU)))
+
+
+@pytest.mark.parametrize("plus, minus", [(0.05, 0.02), (0.02, 0.05), (0.04, -0.03), (-0.03, 0.04), (-0.01, -0.06)])
+def test_charge_asymmetry_against_hand_integral(tmp_path, plus, minus):
+    vectors = overshoot(overshoot(bench(), 1, "i(vsensep)", plus), 4, "i(vsensen)", minus)
+    _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", vectors))
+    _, _, plain, _ = measure(write_raw(tmp_path / "plain.data", bench()))
+    assert charges["+1"] - plain["+1"] == pytest.approx(hand_charge(plus), rel=0.01)
+    assert charges["-1"] - plain["-1"] == pytest.approx(hand_charge(minus), rel=0.01)
+    hand = 100 * abs(hand_charge(plus) - hand_charge(minus)) / (UNIT * settling.TSUB)
+    assert asymmetry == pytest.approx(hand, rel=0.01)
+
+
+def test_equal_transitions_have_no_asymmetry(tmp_path):
+    _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", bench()))
+    # A first-order step lags the ideal one by UNIT tau, give or take half a sample of the step.
+    assert charges["+1"] == pytest.approx(-UNIT * FAST, abs=UNIT * STEP)
+    assert charges["-1"] == pytest.approx(charges["+1"], rel=1e-6)
+    assert asymmetry == pytest.approx(0.0, abs=1e-6)
+
+
+# FAILURES
+def failing(tmp_path, capsys, vectors=None, names=NAMES, text=None):
+    path = tmp_path / "settle.data"
+    if text is not None:
+        path.write_text(text)
+    elif vectors is not None:
+        write_raw(path, vectors, names)
+    assert run_main(tmp_path) == 2
+    return capsys.readouterr().err
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    names = [name for name in NAMES if name != "v(vsw)"]
+    assert "lacks v(vsw)" in failing(tmp_path, capsys, bench(), names)
+    with pytest.raises(settling.SettleError, match="lacks v\\(vsw\\)"):
+        measure(tmp_path / "settle.data")
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    text = write_raw(tmp_path / "good.data", bench(holds=[2e-9] * 7)).read_text()
+    garbled = text.replace("\t1.900000000000000e+00", "\t1.9x", 1)
+    assert "is not a number" in failing(tmp_path, capsys, text=garbled)
+    assert "end after" in failing(tmp_path, capsys, text=text[: len(text) // 2].rsplit("\n ", 1)[0])
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert "cannot read" in failing(tmp_path, capsys)
+    assert run_main(tmp_path / "none") == 2
+
+
+def test_two_transient_plots_fail(tmp_path, capsys):
+    text = write_raw(tmp_path / "one.data", bench(holds=[2e-9] * 7)).read_text()
+    assert "2 transient plots" in failing(tmp_path, capsys, text=text + "\n" + text)
+
+
+def test_sequence_without_plus_one_fails(tmp_path, capsys):
+    vectors = bench(["0", "-1", "0", "-1"])
+    assert "needs a +1 and a -1" in failing(tmp_path, capsys, vectors)
+
+
+def test_controls_that_never_rest_fail(tmp_path, capsys):
+    vectors = bench()
+    vectors["v(swz)"] = vectors["v(swz)"] + 0.01 * VSW * (2 + np.sin(2 * np.pi * vectors["time"] / 1e-9))
+    assert "never rest" in failing(tmp_path, capsys, vectors)
+
+
+def test_short_state_fails(tmp_path, capsys):
+    holds = [HOLD, HOLD, 0.8e-9, HOLD, HOLD]
+    vectors = bench(["0", "+1", "-1", "0", "+1"], holds=holds)
+    assert "too short to settle" in failing(tmp_path, capsys, vectors)
+
+
+def test_no_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert settling.main([]) == 2
+    assert "no folder" in capsys.readouterr().err
+
+
+# COMMAND LINE
+def test_command_line_prints_the_figures(tmp_path):
+    write_raw(tmp_path / "settle.data", bench(taus=1.0e-9 / math.log(100)))
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, "-m", "mamtri.settling", "--folder", str(tmp_path)],
+                            capture_output=True, text=True, env=environment, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    assert float(printed["t_settle_ns"]) == pytest.approx(1.0, rel=0.02)
+    assert float(printed["q_asym_pct"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(printed["i_unit_ua"]) == pytest.approx(UNIT * 1e6, rel=1e-6)
