@@ -142,6 +142,13 @@ def test_ringing_outside_the_band_never_settles(tmp_path, amplitude):
     assert figure >= HOLD - EDGE
 
 
+def test_ringing_with_steps_past_the_band_never_settles(tmp_path):
+    # Every point lies within 1% of the mean, but the wave moves by 1.4% of the unit from one point to the next.
+    edge, figure = ringing_edge(tmp_path, 0.007)
+    assert edge.settle["OUTN"] == pytest.approx(edge.end - edge.time, abs=1e-15)
+    assert figure >= HOLD - EDGE
+
+
 def test_ringing_with_steps_inside_the_band_settles(tmp_path):
     edge, figure = ringing_edge(tmp_path, 0.004)
     assert edge.settle["OUTN"] == pytest.approx(FAST * math.log(100), rel=0.02)
