@@ -52,6 +52,9 @@ def settling_time(time, wave, start, end, final, band):
     """Last time after start that wave leaves final +/- band, before end, counted from start."""
     inside = np.nonzero((time >= start) & (time <= end))[0]
     outside = np.abs(wave[inside] - final) > band
+    # A point from which the wave moves by more than the band to the next one is not settled either.
+    # Trapezoidal ringing can alternate that way while every point stays inside the band.
+    outside[:-1] |= np.abs(np.diff(wave[inside])) > band
     if not outside.any():
         return 0.0
     last = inside[np.nonzero(outside)[0][-1]]
@@ -59,6 +62,8 @@ def settling_time(time, wave, start, end, final, band):
         return end - start
     error_now = abs(wave[last] - final)
     error_next = abs(wave[last + 1] - final)
+    if error_now <= band:
+        return time[last + 1] - start
     fraction = (error_now - band) / (error_now - error_next) if error_now != error_next else 0.0
     return max(time[last] + fraction * (time[last + 1] - time[last]) - start, 0.0)
 
