@@ -275,6 +275,11 @@ def test_short_state_fails(tmp_path, capsys):
     assert "too short to settle" in failing(tmp_path, capsys, vectors)
 
 
+def test_state_shorter_than_the_charge_window_fails(tmp_path, capsys):
+    holds = [HOLD, 2e-9, HOLD, HOLD, HOLD, HOLD, HOLD]
+    assert "charge window" in failing(tmp_path, capsys, bench(holds=holds))
+
+
 def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert settling.main([]) == 2
