@@ -134,6 +134,11 @@ def measure(plot):
             if edge.before == "0" and edge.after == target:
                 previous = edges[number - 1].final[output] if number > 0 else mean(time, currents[output], edge.time - 2 * FINAL_WINDOW, edge.time - FINAL_WINDOW)
                 start, stop = edge.time - CHARGE_LEAD, edge.time + TSUB
+                # A state of exactly Tsub is allowed, so the next 50% point may fall on the end of the window.
+                limit = edges[number + 1].time if number + 1 < len(edges) else time[-1]
+                if stop > limit + 1e-15:
+                    raise SettleError(f"the charge window of the 0 to {target} edge at {edge.time * 1e9:.3f} ns runs "
+                                      f"{TSUB * 1e9:.3f} ns, past the next edge or the end at {limit * 1e9:.3f} ns")
                 inside = (time >= start) & (time <= stop)
                 ideal = np.where(time[inside] < edge.time, previous, edge.final[output])
                 charges[target] = float(np.trapezoid(currents[output][inside] - ideal, time[inside]))

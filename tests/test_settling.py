@@ -280,6 +280,13 @@ def test_state_shorter_than_the_charge_window_fails(tmp_path, capsys):
     assert "charge window" in failing(tmp_path, capsys, bench(holds=holds))
 
 
+def test_state_of_one_sample_period_is_measured(tmp_path):
+    holds = [HOLD, settling.TSUB, HOLD, HOLD, settling.TSUB, HOLD, HOLD]
+    _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", bench(holds=holds)))
+    assert charges["+1"] == pytest.approx(-UNIT * FAST, abs=UNIT * STEP)
+    assert asymmetry == pytest.approx(0.0, abs=1e-3)
+
+
 def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert settling.main([]) == 2
