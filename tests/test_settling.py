@@ -118,6 +118,19 @@ def test_step_inside_the_band_settles_at_once(tmp_path):
     assert edges[2].settle["OUTN"] == pytest.approx(0.5e-9 * math.log(100), rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="the settled value is the mean over the end of the state, so a tail slower "
+                   "than the state moves the reference with it and reads as settled")
+def test_tail_slower_than_the_state_is_seen(tmp_path):
+    vectors = bench()
+    edges, _ = boundaries(BENCH_ORDER)
+    time = vectors["time"]
+    after = (time >= edges[0] - 1e-16) & (time < edges[1])
+    vectors["i(vsensep)"][after] -= 0.015 * UNIT * np.exp(-(time[after] - edges[0]) / 10e-9)
+    first = measure(write_raw(tmp_path / "settle.data", vectors))[0][0]
+    # The tail stays outside 1% of the unit for 10 ns ln(1.5), about 4 ns.
+    assert first.settle["OUTP"] > 4e-9
+
+
 # TRAPEZOIDAL RINGING
 def ringing(vectors, state_number, name, amplitude):
     """Point-to-point alternation of +/- amplitude from 1 ns after a boundary to the next one."""
