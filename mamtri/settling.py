@@ -52,6 +52,9 @@ def settling_time(time, wave, start, end, final, band):
     """Last time after start that wave leaves final +/- band, before end, counted from start."""
     inside = np.nonzero((time >= start) & (time <= end))[0]
     outside = np.abs(wave[inside] - final) > band
+    # A point from which the wave moves by more than the band to the next one is not settled either.
+    # Trapezoidal ringing can alternate that way while every point stays inside the band.
+    outside[:-1] |= np.abs(np.diff(wave[inside])) > band
     if not outside.any():
         return 0.0
     last = inside[np.nonzero(outside)[0][-1]]
@@ -59,6 +62,8 @@ def settling_time(time, wave, start, end, final, band):
         return end - start
     error_now = abs(wave[last] - final)
     error_next = abs(wave[last + 1] - final)
+    if error_now <= band:
+        return time[last + 1] - start
     fraction = (error_now - band) / (error_now - error_next) if error_now != error_next else 0.0
     return max(time[last] + fraction * (time[last + 1] - time[last]) - start, 0.0)
 
@@ -129,6 +134,11 @@ def measure(plot):
             if edge.before == "0" and edge.after == target:
                 previous = edges[number - 1].final[output] if number > 0 else mean(time, currents[output], edge.time - 2 * FINAL_WINDOW, edge.time - FINAL_WINDOW)
                 start, stop = edge.time - CHARGE_LEAD, edge.time + TSUB
+                # A state of exactly Tsub is allowed, so the next 50% point may fall on the end of the window.
+                limit = edges[number + 1].time if number + 1 < len(edges) else time[-1]
+                if stop > limit + 1e-15:
+                    raise SettleError(f"the charge window of the 0 to {target} edge at {edge.time * 1e9:.3f} ns runs "
+                                      f"{TSUB * 1e9:.3f} ns, past the next edge or the end at {limit * 1e9:.3f} ns")
                 inside = (time >= start) & (time <= stop)
                 ideal = np.where(time[inside] < edge.time, previous, edge.final[output])
                 charges[target] = float(np.trapezoid(currents[output][inside] - ideal, time[inside]))
