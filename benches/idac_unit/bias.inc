@@ -1,6 +1,7 @@
 * BENCH BIAS
-* IREF enters the replica at its OUTP, the replica cascode's drain. Follower 1 closes the replica
-* loop and follower 2 drives the cells' base line from the filtered gate, as in the bias plan.
+* IREF enters the replica, held in -1, at its OUTN, the replica cascode's drain. Follower 1 closes
+* the replica loop and follower 2 drives the cells' base line from the filtered gate, as in the bias
+* plan. The replica uses OUTN so that a fault planted on the dump path towards OUTP leaves it alone.
 * With ramp=1 a transient starts from VHV = 0 and IREF = 0 (the power-up ramp of the states bench).
 .param margin=0.1 vsw_above=0.3 iref=20u ramp=0 tramp=10u offset0=1.2 vsw_fixed=0
 vhv vhv 0 dc {vhv} pwl(0 {vhv*(1-ramp)} {tramp} {vhv})
@@ -9,7 +10,7 @@ vhv vhv 0 dc {vhv} pwl(0 {vhv*(1-ramp)} {tramp} {vhv})
 iref mirror 0 dc {iref} pwl(0 {iref*(1-ramp)} {0.2*tramp} {iref*(1-ramp)} {1.2*tramp} {iref})
 xmirror1 mirror mirror vhv vhv sg13_hv_pmos w=4u l=1u ng=1
 xmirror2 rep mirror vhv vhv sg13_hv_pmos w=4u l=1u ng=1
-xrep rep cm cmdump 0 vsw vsw vbrep vcas 0 idac_unit
+xrep cm rep cmdump vsw 0 vsw vbrep vcas 0 idac_unit
 crep rep 0 1p
 xfollow1 vhv rep vbrep 0 sg13_hv_nmos w=4u l=0.45u ng=1
 ifollow1 vbrep 0 20u
@@ -25,5 +26,5 @@ bservo 0 integral i = 1e-4 * (v(vbrep) - {margin} - v(xrep.col))
 cintegral integral 0 10p
 rintegral integral 0 1e8
 bcascode vcas 0 v = max(0, min(v(vhv), v(vb) + max(0, min(2, {offset0} + v(integral)))))
-bswitch vsw 0 v = {vsw_fixed} > 0 ? {vsw_fixed} : max(v(xrep.upn), v(xrep.upz)) + {vsw_above}
+bswitch vsw 0 v = {vsw_fixed} > 0 ? {vsw_fixed} : max(v(xrep.upp), v(xrep.upz)) + {vsw_above}
 .nodeset v(vbrep)=1.0 v(vb)=1.0 v(filtered)=1.9 v(rep)=1.9 v(integral)=0
