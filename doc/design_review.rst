@@ -21,7 +21,7 @@ First review
      - Array at ss_hot, all 20 cells in 0: 0.26 uA to 0.48 uA into OUTP (1.3% to 2.4% of a unit), because the off node floats to 1.22 V to 1.42 V, above a 1.08 V gate
      - serious
      - Switch gates swing VSS to VSW, about 0.3 V above the highest off node. Array row measured with every cell in 0; unit-cell row 0.01%
-     - Open: states bench at ss_hot and ss_cold (idac_unit:spec:zero_state). The drawn switches take their off level from VSW at their gates, and each switch's n-well is tied to its own upper strip
+     - states bench of idac_unit at every corner (idac_unit:spec:zero_state): with the gates at VSW, 300 mV to 345 mV above the highest off node, the DC zero-state current is 0.00097% of a unit or less (ff_hot). The row stays open on the turn-off tail of finding 21. The array's row is open (idac:*)
    * - 2
      - Array at ss_hot, one cell in +1 and 19 in 0: Rout 5.7 MOhm, 4.3 MOhm with VCAS 25 mV high
      - serious
@@ -31,7 +31,7 @@ First review
      - ff_hot, +1, VCAS a diode drop below VB: VCE 0.13 V or less, Rout 0.55 MOhm to 1.3 MOhm, unit current 14.9 uA to 16 uA
      - serious
      - VCAS servoed from a replica of the whole path; hot corners are the headroom corners; switch sized by width
-     - Open: states and rout benches at ss_hot and ff_hot, VCAS window sweep (idac_unit:spec:rout, idac_unit:spec:vce)
+     - states and rout benches of idac_unit at every corner, with the bench bias's servo holding the replica collector 0.1 V below VB: VCE 0.59 V to 1.12 V, Rout 1.79 GOhm or more (ss_hot). The VCAS +/- 25 mV window is mapped by ``make study-window`` (doc/window.md)
    * - 4
      - ss_hot, 0 to +1 with a 2/0.4 um switch: settling 1.25 ns at 50 ps overlap, 2.13 ns at 150 ps, 1.69 ns with 5 fF more on each switch node
      - serious
@@ -41,12 +41,12 @@ First review
      - tt, +1 to 0 at a 2 ps step: the trapezoidal method makes the output current flip by 2.6 uA each step for about 1 ns
      - serious
      - method=gear and a 2 ps maximum step across edges in the configurations' spice options
-     - Open: settle bench and the test of the settling measure on an alternating waveform
+     - method=gear in the spice options of signoff/idac_unit.toml and a 2 ps maximum step in the settle bench. tests/test_settling.py fails a waveform that alternates step to step. One settle run at tt with method=trap gave 0.934 ns against 0.933 ns with gear, so the 2.6 uA flips did not recur on this cell, though the fast edges read 0.08 ns to 0.10 ns with trap against 0.02 ns to 0.06 ns. The tail is compared with a hand C/gm estimate in doc/unit_cell.md
    * - 6
      - DUMP joined to OUTP while ideal sources hold both at 1.65 V: no voltage across the short, or a singular matrix
      - serious
      - The planted fault moves the dump cascode's drain onto OUTP; benches feed DUMP through a resistor and the outputs through 0 V sources
-     - Open: dump_shorted fault with the states bench. The cascode triple draws the dump drain as its own metal2 strip, so the patch has one shape to move
+     - dump_shorted fault (tests/faults/dump_shorted.patch) moves the dump drain onto OUTP in layout and schematic. Planted by hand, the states bench reads 100% of a unit at every corner, on a figure. signoff cannot count the catch while the clean zero_state row fails, so idac_unit:faults:dump_shorted stays pending
    * - 7
      - ss_cold, replica without cascode: VCE 1.71 V; with the switch, 3.6 uA of IREF escaped into VDD
      - serious
@@ -66,12 +66,12 @@ First review
      - Power-up with VCAS up while the filtered VB is still low: VCE 1.44 V at ss_cold, 1.52 V with VCAS 0.1 V higher
      - serious
      - VCAS derived from the filtered VB so it follows during power-up
-     - Open: power-up ramp in the states bench (idac_unit:spec:vce)
+     - power-up ramp of the states bench (vce_max over the whole ramp, the replica included): 1.12 V at ss_cold with the bench bias, whose VCAS follows VB. The bias block's own ramp is open (idac:bias:startup)
    * - 11
      - Eight npn instances: 0.31% per sample gives a worst of 40 with a median near 0.42%
      - serious
      - Twelve instances (three quads); emitter routes matched and extracted with "rc"
-     - Layout: twelve separate npn13G2 instances in three quads, matched by LVS in the sign-off run. Magic extracts no wire resistance to an npn13G2, so the emitter routes are estimated by hand in doc/unit_cell.md. Open: mismatch bench (idac_unit:spec:mismatch)
+     - mismatch bench of idac_unit: 20 extracted cells, 40 samples at tt, worst 0.333% (sample 34). The array's row is open (idac:*)
    * - 12
      - Codes -16 to -15 with rotation -1: 3 changes in the load step, not 4 + 1
      - minor
@@ -88,7 +88,7 @@ The review's one finding not taken (making the array's zero-state figure a ratio
 Second review
 -------------
 
-These cases were found by reading the plan and the specification, without simulation. Each held for the plan as written. Case 2 is shown here with 20 extracted unit cells (``make study-dump-feed``); the parts of the other cases are not built yet. None of the parts that carry the fixes is built yet, so each case stands in signoff/pending, under a row of its own or in the reason of the rows it concerns, and the rule it sets is written here for the part that will carry it.
+These cases were found by reading the plan and the specification, without simulation. Each held for the plan as written. Case 2 is covered by the DUMP feed of every unit-cell bench and shown with 20 extracted unit cells (``make study-dump-feed``). The parts that carry the fixes of the other cases are not built yet, so each stands in signoff/pending, under a row of its own or in the reason of the rows it concerns, and the rule it sets is written here for the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +108,7 @@ These cases were found by reading the plan and the specification, without simula
      - Every cell in 0: DUMP must carry 20 x 20 uA = 400 uA, and a 10 kOhm feed from 1.65 V supplies 165 uA at most, so DUMP falls towards VSS and the npn devices saturate. The zero-state, rout, noise, mismatch and settle benches then measure at a false collector voltage
      - serious
      - Every bench feeds DUMP from its own vcm source through 50 Ohm or less (20 mV at 400 uA) and fails when DUMP leaves 1.65 V by more than 50 mV. The dump-short fault still moves the dump cascode's drain onto OUTP, so the short carries current through the 0 V sense source of OUTP
-     - ``make study-dump-feed`` at tt with ideal VB = 0.987 V, VCAS = 2.1 V and the off gates at 1.75 V: through 10 kOhm, DUMP sits at 0.499 V, VCE is 6.5 mV and VB supplies 138 uA; through 50 Ohm, DUMP sits at 1.630 V, VCE is 0.726 V and VB supplies 0.58 uA. Open for the benches: the reasons of the idac_unit:spec rows carry the rule
+     - every bench of idac_unit feeds DUMP through 50 Ohm, prints dump_mv, and the own rows dump_feed_* hold it to 50 mV; the largest seen is 2.37 mV (states, ss_hot). ``make study-dump-feed`` at tt with ideal VB = 0.987 V, VCAS = 2.1 V and the off gates at 1.75 V: through 10 kOhm, DUMP sits at 0.499 V and VCE is 6.5 mV; through 50 Ohm, DUMP sits at 1.630 V and VCE is 0.726 V
    * - 3
      - VSW feeds 60 switch drivers, and a load step of 20 changes takes about 1 pC, which drops a 5 pF rail by 0.2 V out of its 0.3 V margin. No bench switches more than one cell, so a VSW generator good for 20 uA passes every row while the off switches leak in use
      - serious
@@ -119,3 +119,48 @@ These cases were found by reading the plan and the specification, without simula
      - serious
      - The switch driver is designed with the unit cell and gets limits for delay, edge time and gate overlap at every corner, generates the overlap itself, and states the timing it needs at the array inputs
      - Open: idac:driver:timing
+
+Third review
+------------
+
+One reviewer with the requirements and the plan read the settling, driver and bias changes, and showed each finding with runs of the extracted drawn cell. The numbers follow the document "Design review of the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - tt, 50% points aligned: 0.91 ns with 50 ps edges, 1.27 ns with 100 ps, 1.78 ns with 250 ps; VSW 2.0 V moves 0.91 ns to 0.99 ns
+     - serious
+     - The settle bench maps the figure over skew, edge time and VSW, and the driver stays inside the box
+     - ``make study-settle-map`` (doc/settle_map.md) at tt, ss_hot and ff_hot. The box for the driver is set in the next issue, on the re-sized cell
+   * - 19
+     - The cell alone takes 0.82 ns to 0.90 ns at ideal timing, leaving 0.30 ns to 0.38 ns for the driver
+     - serious
+     - 0.3 ns for the driver's delay and 0.9 ns for the cell over the box
+     - Open: idac_unit:spec:settle_driven. The settle bench reads 0.76 ns to 0.94 ns at ideal timing, without the switch well junctions that Magic does not extract
+   * - 20
+     - Start-up with VSW tracking VCAS at 0 V: 139 uA to 420 uA flows into VSW through the switch wells
+     - serious
+     - Start-up from IREF alone, replica drain clamped, VSW never more than 0.3 V below a collector or switch node
+     - Open: idac:bias:startup. The switch wells now sit on their own switch-to-cascode nodes, not on VSW
+   * - 21
+     - ss_hot, +1 to 0: 30 nA at 0.5 ns, 4.6 nA at 20 ns into OUTP; DC below 1 pA
+     - serious
+     - Zero-state figure takes the larger of the DC value and the mean after a step to 0; the off node restored from the bias
+     - states bench, transient zero-state value: 29 nA at 0.5 ns, 5.1 nA at 20 ns, mean 0.026% at ss_hot and 0.027% at ff_hot. Open: idac_unit:spec:zero_state
+   * - 22
+     - The sequence 0, +1, 0, -1, +1, 0 has no -1 to 0 and no +1 to -1
+     - minor
+     - Sequence 0, +1, -1, 0, -1, +1, 0
+     - settle bench: every run prints the six directed edges one by one (post.log of each corner), and the figure is the worst of them
+   * - 23
+     - Edge time and VSW move the figure after the cell is signed off
+     - minor
+     - The driver step re-sizes the cell over the driver's box and freezes its layout
+     - Open: the next two issues (settling over a driver's box, and the switch driver)

@@ -2,7 +2,7 @@
 
 Mamtri is a Python library of SG13G2 layout primitives and the current-steering blocks built from them. Every block is one Python generator that returns both its schematic (an Hdl21 module, written out as a SPICE netlist) and its layout (klayout.db, placing the kit's SG13_dev PCells and drawing the wiring). Nothing that is built is committed.
 
-The first block is a tri-level current-steering DAC array of 16 signal cells and 4 dummy cells, with a 20 uA unit current at 16 MS/s and a 320 MHz sub-interval clock. Its unit cell, idac_unit, and every primitive are drawn and pass DRC, LVS and extraction, and the DEM reference (mamtri.dem) writes the thermometer-code stimuli in tests/cases. The benches, the bias and the array follow, and signoff/pending lists what is still open.
+The first block is a tri-level current-steering DAC array of 16 signal cells and 4 dummy cells, with a 20 uA unit current at 16 MS/s and a 320 MHz sub-interval clock. Its unit cell, idac_unit, and every primitive are drawn and pass DRC, LVS and extraction. The unit cell's benches run at the five corners on the extracted cell with a bench bias (doc/unit_cell.md), and the DEM reference (mamtri.dem) writes the thermometer-code stimuli in tests/cases. The bias, the switch driver and the array follow, and signoff/pending lists what is still open.
 
 ## Set-up
 
@@ -36,8 +36,10 @@ Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv,
 | mamtri/extracted.py | Wiring capacitance of single nets in an extracted netlist |
 | mamtri/raw.py | Reader of ngspice ASCII raw files, every plot, real and complex |
 | mamtri/voltages.py | `python -m mamtri.voltages`, the device voltage check that signoff runs after a bench (doc/checks.md) |
+| mamtri/settling.py | `python -m mamtri.settling`, the settling time and transition-charge asymmetry of the settle bench |
 | mamtri/dem.py | DEM reference: codes to cell states, state-change counts, stimuli; `make stimuli` rewrites tests/cases/dem_*.codes and doc/dem_load_steps.md |
-| studies/ | ngspice decks run by `make study-unit-op` and `make study-dump-feed` on the extracted cell |
+| benches/idac_unit/ | The unit cell's benches for signoff (states, rout, noise, settle, mismatch) and their bench bias |
+| studies/ | ngspice decks run by `make study-unit-op` and `make study-dump-feed` on the extracted cell, and studies/with_wells.sh (`make study-wells-settle`, `make study-wells-states`), a bench rerun with the switch n-well junctions added |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli, tests/fixtures files taken from elsewhere |
 | doc/ | Design notes (unit_cell.md, primitives.md, dem.md), the device voltage check (checks.md), the generated load-step table and the design review |

@@ -80,7 +80,7 @@ Area, device count and total wiring capacitance come from the sign-off run `sign
 
 The switch-to-cascode nodes carry 0.90 fF of wiring. The cascode's source junction (0.68 um2 and 4.68 um in the extracted netlist) comes on top. The switch's own junction on the node is shorted by its bulk tie, and its collector-side junction now lies between col and the node.
 
-The extracted netlist holds no junction for the switch wells, because Magic's SG13G2 extraction rules give the n-well no capacitance. Each well is 4.63 um2 with 9.34 um of edge. The kit's ddnwpsub diode (diodes.lib) of that size gives 6.6 fF at 1.9 V of reverse bias in ngspice (10.3 fF at 0 V), and 3.5 fF of it is a corner term that the model adds whatever the size. That model is characterised on an isolation box and not on a plain n-well, so we take the figure as an estimate only. It is large against the 4 fF target, so the benches must add the well junction to each node by hand, and the settle bench of the next issue measures the total.
+The extracted netlist holds no junction for the switch wells, because Magic's SG13G2 extraction rules give the n-well no capacitance. Each well is 4.63 um2 with 9.34 um of edge. The kit's ddnwpsub diode (diodes.lib) of that size gives 6.6 fF at 1.9 V of reverse bias in ngspice (10.3 fF at 0 V), and 3.5 fF of it is a corner term that the model adds whatever the size. That model is characterised on an isolation box and not on a plain n-well, so we take the figure as an estimate only. It is large against the 4 fF target. `make study-wells-settle` and `make study-wells-states` rerun the settle and states benches with that junction added by hand to each node (see Switch n-well junction below).
 
 As a hand check of the wiring figure we take upp with the coefficients of the kit's Magic extraction rules. The 1.6 um of metal1 strip over field gives 9 aF of area and 127 aF of fringe. The strip couples sideways to the switch's other strip (196 aF over 2 um at 0.35 um), to the cascode's drain strip (94 aF), to the cascode gate pad (67 aF) and to the collector landing (37 aF), and metal2 crossings add about 5 aF. That is 0.54 fF, and 0.85 fF if the strip's fringe over its own diffusion (8 um of edge) counts as over field. The 0.78 fF extracted with the three switches in one well on VSW lay between the two, and half or twice it would not.
 
@@ -100,3 +100,101 @@ Magic extracts no wire resistance on nets that reach an npn13G2, so the extracte
 | Metal3 trunk, 1 um wide, per 10.5 um quad pitch | 0.92 Ohm |
 
 The farthest device sees about 1.7 Ohm of bus and 1.8 Ohm of trunk more than the nearest. With 1.7 uA a device and so 64 uS of gm, 3.5 Ohm moves that device's share by 0.02%, and the shared route to RE is about 2 Ohm against 15.4 kOhm. The emitter routes inside one cell are therefore not a mismatch term. The routes between cells of the array are, and they are drawn and estimated with the array.
+
+## Benches
+
+The benches in benches/idac_unit/ are plain ngspice decks that `signoff run signoff/idac_unit.toml` runs on the extracted cell at the five corners. Every bench feeds OUTP and OUTN from vcm (1.65 V) through 0 V sense sources and DUMP from its own vcm source through 50 Ohm. Each prints dump_mv, the largest distance of DUMP from vcm, which an own row of the configuration holds to 50 mV.
+
+| Bench | Cells | Method | Figures |
+|---|---|---|---|
+| states | one | Operating points in +1, -1 and 0, with IREF off in 0 and in +1, a power-up ramp (VHV over 10 us, IREF from 2 us to 12 us, 40 us in all) and two turn-off transients (+1 to 0 and -1 to 0 at 5 ns) | i_zero_pct, vce_max, lv_vmax |
+| rout | one | OUTP swept to 1.35 V, 1.65 V and 1.95 V in +1, then OUTN in -1; the smallest of the four chord resistances | rout_mohm |
+| noise | one, and a second copy on a quiet VB | .noise at 1 MHz of the current into OUTP in +1 | in_1mhz_pa, in_cell_pa |
+| settle | one | 0, +1, -1, 0, -1, +1, 0 with 5 ns per state, 50 ps edges, 50% points aligned, method=gear and a 2 ps maximum step | t_settle_ns, q_asym_pct |
+| mismatch | twenty, each in +1 into its own OUTP | Operating point of each of 40 Monte Carlo samples at tt | sigma_pct |
+
+The figures follow the Verification section of the plan:
+- i_zero_pct is the larger of the DC value (the larger current into OUTP or OUTN with the cell in 0) and the transient value (the mean current into the output that was left, from 1.2 ns to 62.5 ns after the edge, for both edges), as a share of the +1 current.
+- vce_max is the largest VCE of the cell's and the replica's npn13G2 over every operating point and the whole ramp.
+- t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. The settled value is the mean over the last 0.5 ns before any control moves again. mamtri.settling measures it from the waveform after each run and also counts a step of more than the band between two points as unsettled, so ringing never reads as settled.
+- q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges (from 0.5 ns before the edge to Tsub after it, against an ideal step) as a share of I Tsub.
+- sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
+- lv_vmax comes from mamtri.voltages (doc/checks.md) after each states run. It reads every operating point and every point of the ramp, and takes the largest voltage across any terminal pair of any sg13_lv device. An own row holds it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3).
+
+### Bench bias
+
+The bias block is not built yet, so the benches carry a bias of their own (benches/idac_unit/bias.inc):
+- IREF (20 uA) comes through an sg13_hv_pmos mirror from VHV and enters a second extracted cell, the replica, at its OUTN with the replica held in -1. An ideal current source there pushed the replica drain above VHV at ss_cold and latched the loop with the replica npn saturated (the start-up trap of the second review, case 1).
+- An sg13_hv_nmos follower with its gate on the replica drain closes the loop and drives the replica's VB. A second, matched follower drives the cells' VB from the same gate through a 1 MOhm, 5 pF filter.
+- VCAS is VB plus an offset that a behavioural integrator moves until the replica collector sits 0.1 V below VB. It starts from VB + 1.2 V, so VCAS follows VB while the bias starts. This servo is the only behavioural part besides the switch rail, and it stands in the benches only.
+- VSW is the higher of the replica's two off switch-to-cascode nodes plus 0.3 V. The states bench prints vsw_margin_mv, the distance from VSW to the cell's highest off node, which came out at 300 mV to 345 mV.
+- The control inputs are VDD logic levels, turned into the VSS / VSW swing by an ideal level shifter that stands in for the switch drivers.
+
+The replica takes OUTN so that the planted dump_shorted fault, which moves the dump drain onto OUTP, leaves it unharmed. With the replica on OUTP the IREF-off points of the patched cell had no solution at ff_cold, and a voided run is no catch.
+
+## Figures over corners
+
+From `signoff run signoff/idac_unit.toml` on commit 7241747 (the cell with one n-well per switch), on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| settle, t_settle_ns (ns) | 1.2 max | 0.933 | 0.904 | 0.945 | 0.777 | 0.764 | met without the well junctions, see below |
+| zero_state, i_zero_pct (%) | 0.01 max | 0.00023 | 7.5e-7 | 0.0263 | 1.6e-6 | 0.0274 | missed at ss_hot and ff_hot |
+| rout, rout_mohm (MOhm) | 5 min | 3076 | 3958 | 1788 | 3697 | 1877 | met |
+| noise, in_1mhz_pa (pA/rtHz) | 2 max | 1.333 | 1.135 | 1.437 | 1.253 | 1.580 | met |
+| vce, vce_max (V) | 1.5 max | 0.873 | 1.123 | 0.723 | 0.927 | 0.587 | met |
+| asym, q_asym_pct (%, stretch) | 2 max | 1.20 | 1.15 | 0.59 | 1.53 | 0.53 | met |
+| mismatch, sigma_pct (%) | 0.5 max, every sample | 0.164 to 0.333 over 40 samples, worst in sample 34 | | | | | met |
+| lv_voltage, lv_vmax (V), own row | 1.65 max | 1.151 | 1.207 | 0.922 | 1.332 | 0.884 | met |
+| dump_feed_states, dump_mv (mV), own row | 50 max | 2.30 | 2.33 | 2.37 | 2.23 | 2.26 | met |
+| dump_feed_settle, dump_mv (mV), own row | 50 max | 1.22 | 1.27 | 1.19 | 1.48 | 1.20 | met |
+
+DUMP stays within 1e-5 mV of vcm in the rout, noise and mismatch benches, where no cell is in 0. settle_driven is not measured, because the driven bench needs the switch driver.
+
+Other figures that the same run printed:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Unit current in +1 (uA) | 20.03 | 19.89 | 19.96 | 20.10 | 20.14 |
+| Zero-state current, DC value (%) | 3.2e-9 | 2.5e-9 | 0.00061 | 1.1e-9 | 0.00097 |
+| Zero-state current, transient value (%) | 0.00023 | 7.5e-7 | 0.0263 | 1.6e-6 | 0.0274 |
+| VSW above the highest off node (mV) | 306 | 345 | 300 | 318 | 300 |
+| Noise of the cell alone on a quiet VB (pA/rtHz) | 0.981 | 0.844 | 1.061 | 0.919 | 1.147 |
+
+The zero-state row fails on the turn-off tail, as the review's finding 21 foresaw. At ss_hot the +1 to 0 step leaves 29 nA flowing into OUTP 0.5 ns after the edge, 18 nA at 3 ns and 5.1 nA at 20 ns, and the mean from 1.2 ns to 62.5 ns is 5.2 nA (0.026%). The DC value is six hundred times smaller. The off node recharges through its cascode from the output, and the next issue restores it from the bias instead.
+
+The bench bias adds 0.35 pA/rtHz to 0.43 pA/rtHz to the noise figure, mostly the flicker noise of the second follower (0.78 pA/rtHz of the 1.33 pA/rtHz at tt in a run with per-device contributions). That is a property of the bench bias, whose follower runs at 20 uA and is no design for noise, and the bias block has its own VB noise target.
+
+## Hand checks
+
+**Noise.** Degeneration divides the npn shot noise by 1 + gm RE, so the cell's output noise at 1 MHz is close to the thermal noise of RE. At tt RE is 15.39 kOhm (see above) and gm RE is 20 uA / 25.9 mV x 15.39 kOhm = 11.9:
+- RE: sqrt(4kT / RE) = 1.037 pA/rtHz, times gm RE / (1 + gm RE) = 0.922, gives 0.956 pA/rtHz;
+- collector shot noise: sqrt(2 q 20 uA) = 2.53 pA/rtHz, divided by 12.9, gives 0.196 pA/rtHz;
+- together 0.976 pA/rtHz, against 0.981 pA/rtHz for the cell alone in the noise bench at tt.
+
+The per-device listing of that run gives each of the ten rppd segments 0.298 pA/rtHz, which sums to 0.943 pA/rtHz, next to the 0.956 pA/rtHz above.
+
+**Settling tail.** After the incoming switch turns on, the collector node recovers through the on switch and the cascode. From a one-device ngspice run at the tt operating point of the settle bench (VCAS 1.940 V, upp 0.925 V, col 0.878 V, OUTP 1.65 V), the cascode has gm = 156 uS at 20 uA, and the switch conducts with 1.5 kOhm. With about 20% more for the body effect, the node sees 1.5 kOhm + 1 / (1.2 x 156 uS) = 6.8 kOhm. With the 55 fF that the plan estimates for the collector node (twelve collectors, the switch drains and 18.6 fF of wiring), the time constant is 0.38 ns. A fit of the slowest edge of the tt run (-1 to +1, OUTP) gives 0.45 ns between 0.4 ns and 0.9 ns after the edge, and 0.53 ns to 0.70 ns earlier, where the incoming node's charge is still flowing. The hand figure is 15% to 45% short, which fits a collector capacitance nearer 65 fF.
+
+## Switch n-well junction
+
+The extracted netlist holds no junction for the switch wells (see Figures above), so the sign-off figures leave out a capacitance of several fF on each switch-to-cascode node. `make study-wells-settle` and `make study-wells-states` (studies/with_wells.sh) rerun the settle and states benches with the kit's ddnwpsub junction at the drawn well size (1.43 um x 3.24 um) added to upp, upn and upz of the extracted cell. From the runs on commit 7241747:
+
+| Corner | t_settle_ns, signoff | t_settle_ns, with the wells | q_asym_pct, with the wells | i_zero_pct, with the wells |
+|---|---|---|---|---|
+| tt | 0.933 | 1.700 | 3.80 | 0.101 |
+| ss_cold | 0.904 | 1.344 | 2.81 | no solution |
+| ss_hot | 0.945 | 2.416 | 3.30 | 0.140 |
+| ff_cold | 0.777 | 1.159 | 2.83 | 0.072 |
+| ff_hot | 0.764 | 2.058 | 3.16 | 0.138 |
+
+With the junction, settling fails at four corners and the turn-off tail grows about fivefold, because each node holds more charge to dump at turn-on and to recharge after turn-off. At ss_cold the IREF-off operating point of the states bench found no solution with the added diodes. ddnwpsub is characterised on an isolation box and adds a fixed corner term of 3.5 fF, so these figures are an upper estimate. They are the reason the settle row stays pending with a 'tool:' reason although signoff finds it met.
+
+## Attempts
+
+| # | Change | Run | Result |
+|---|---|---|---|
+| 1 | Three switches in one n-well on VSW (the cell as first drawn) | states bench at tt, ss_hot, ff_hot with the bench bias and its VSW from the replica's off nodes | VSW ran away to 3.7 V, because the off node follows the well through the p+ junction and the well is VSW. With VSW fixed at 1.9 V, the on switch has VSS on its gate and 1.9 V on its bulk, beyond the 1.65 V of the SG13G2 Process Specification. Any VSW that keeps the off switch off (0.3 V above an off node at 1.5 V to 1.8 V) breaks that limit with the gate at VSS |
+| 2 | One n-well per switch, tied to its own upper node (commit 9b14170) | sign-off run on commit 7241747, table above | lv_vmax at most 1.33 V. Every row but zero_state is met on the extracted cell, but the well junction that Magic does not extract puts settling at 1.16 ns to 2.42 ns in the stand-in study |
+
+The keeper of the next issue holds each off node from the bias, a little below its float level. With the off nodes held there, VSW can come down and the switches could share a well on VSW again within 1.65 V, which would take the well junction off the switch-to-cascode nodes.
