@@ -33,9 +33,12 @@ bswz swz 0 v = v(vsw) * v(logicz) / {vdd}
 
 .control
 set filetype=ascii
-tran 1p 36n 0 2p
+tran 10p 36n 0 2p
 let dump_mv = 1000 * vecmax(abs(v(dump) - v(cm)))
 echo "dump_mv = $&dump_mv"
 write settle.data i(vsensep) i(vsensen) v(swp) v(swn) v(swz) v(vsw) v(xdut.col) v(xdut.upp) v(xdut.upn) v(xdut.upz)
+* EVERY NODE ON THE 10 PS PRINT GRID, FOR THE DEVICE VOLTAGE CHECK
+linearize
+write settle.raw
 .endc
 .end
