@@ -318,3 +318,40 @@ def test_command_line_prints_the_figures(tmp_path):
     assert float(printed["t_settle_ns"]) == pytest.approx(1.0, rel=0.02)
     assert float(printed["q_asym_pct"]) == pytest.approx(0.0, abs=1e-4)
     assert float(printed["i_unit_ua"]) == pytest.approx(UNIT * 1e6, rel=1e-6)
+
+
+def test_gap_longer_than_the_edge_ends_each_state_at_its_outgoing_edge(tmp_path):
+    # With a gap the controls rest between the outgoing rise and the incoming fall, both off. That
+    # rest belongs to no state, and the settled value must come from before it.
+    gap = 100e-12
+    vectors = bench()
+    time = vectors["time"]
+    edges, _ = boundaries(BENCH_ORDER)
+    for state, name in LOW.items():
+        wave = np.full_like(time, 0.0 if BENCH_ORDER[0] == state else VSW)
+        for moment, before, after in zip(edges, BENCH_ORDER, BENCH_ORDER[1:]):
+            if after == state:
+                wave = wave * (1 - np.clip((time - moment - gap / 2) / EDGE + 0.5, 0.0, 1.0))
+            elif before == state:
+                ramp = np.clip((time - moment + gap / 2) / EDGE + 0.5, 0.0, 1.0)
+                wave = wave + (VSW - wave) * ramp
+        vectors[name] = wave
+    # Each output falls when its own switch turns off and rises when it turns on, so both are off
+    # through the gap.
+    for name, state in (("i(vsensep)", "+1"), ("i(vsensen)", "-1")):
+        wave = np.full_like(time, UNIT if BENCH_ORDER[0] == state else 0.0)
+        for moment, before, after in zip(edges, BENCH_ORDER, BENCH_ORDER[1:]):
+            if before == state:
+                change, target = moment - gap / 2, 0.0
+            elif after == state:
+                change, target = moment + gap / 2, UNIT
+            else:
+                continue
+            later = time >= change
+            start = wave[np.argmax(later)]
+            wave[later] = target + (start - target) * np.exp(-(time[later] - change) / FAST)
+        vectors[name] = wave
+    edges_found, unit, _, _ = measure(write_raw(tmp_path / "settle.data", vectors))
+    worst = max(max(edge.settle.values()) for edge in edges_found)
+    assert unit == pytest.approx(UNIT, rel=1e-3)
+    assert worst == pytest.approx(FAST * math.log(100), rel=0.05)
