@@ -96,7 +96,8 @@ def measure(plot):
     if first is None:
         raise SettleError("no single control is low at the start")
     # A state ends where the next change starts to move any control, so the settled value and the
-    # settling search never see the next edge.
+    # settling search never see the next edge. With a gap the controls rest again, both off, before
+    # the next incoming edge, so the state ends with its first rest and not its last.
     rail = np.asarray(plot.vector("v(vsw)"), dtype=float)
     quiet = np.all([(np.abs(wave) < QUIET * rail) | (np.abs(wave - rail) < QUIET * rail) for wave in controls.values()], axis=0)
     edges = []
@@ -106,7 +107,8 @@ def measure(plot):
         still = np.nonzero(quiet & (time > moment) & (time < following))[0]
         if not len(still):
             raise SettleError(f"the controls never rest after {moment * 1e9:.3f} ns")
-        end = time[still[-1]]
+        moving = np.nonzero(~quiet[still[0]:])[0]
+        end = time[still[0] + moving[0] - 1] if len(moving) else time[-1]
         if end - moment < 2 * FINAL_WINDOW:
             raise SettleError(f"the state after {moment * 1e9:.3f} ns lasts {(end - moment) * 1e9:.3f} ns, too short to settle")
         final = {output: mean(time, wave, end - FINAL_WINDOW, end) for output, wave in currents.items()}
