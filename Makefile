@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views test pytest rules signoff clean extract wiring stimuli
+.PHONY: all views test pytest rules signoff clean extract wiring stimuli study-settle-map
 
 all: views
 
@@ -55,3 +55,16 @@ study-%: extract
 
 wiring: extract
 	$(RUN) -m mamtri.extracted build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP
+
+# SETTLE MAP
+# Every run is one ngspice thread, so STUDY_JOBS is the number of cores taken.
+# signoff sim exits 1 when a row is missed, which much of a sweep does by design. The collectors
+# fail on any combination without its figures, so a failed run still fails the target.
+STUDY_JOBS ?= 2
+SETTLE_CORNERS := tt,ss_hot,ff_hot
+SETTLE_AT := --at skew=-100p,-75p,-50p,-25p,0,25p,50p,75p,100p --at edge=50p,100p,150p,250p --at vsw_fixed=1.75,2.0
+
+study-settle-map: views
+	mkdir -p build/studies
+	signoff sim signoff/idac_unit.toml settle --corner $(SETTLE_CORNERS) $(SETTLE_AT) -j $(STUDY_JOBS) --out build/studies/settle_map | tee build/studies/settle_map.log || [ $$? -eq 1 ]
+	$(RUN) -m mamtri.settle_map --corners $(SETTLE_CORNERS) $(SETTLE_AT) --out doc/settle_map.md build/studies/settle_map/spec/values.csv
