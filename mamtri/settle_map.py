@@ -7,6 +7,7 @@ COMMAND = "make study-settle-map"
 ROW = "settle"  # the spec row of settle.t_settle_ns
 LIMIT = 1.2  # ns, the settle row's bar
 AIM = 0.9  # ns, the margin we keep below it
+UNSETTLED = 4.9  # ns, near the 5 ns that settle.sp holds each state
 AXES = ("edge", "skew", "vsw_fixed")  # rows, columns, tables
 
 
@@ -93,6 +94,9 @@ def report(values, corners, sweep_at):
              f"Values above {LIMIT} ns, the bar of the settle row, are in bold. "
              f"Values above {AIM} ns and up to {LIMIT} ns are in italics.",
              ""]
+    if any(time >= UNSETTLED for time in values.values()):
+        lines += [f"Values of {UNSETTLED} ns and more are runs whose outputs had not settled when the next change "
+                  "began, so they stand for any longer time.", ""]
 
     # TABLES
     header = "| Edge \\ skew | " + " | ".join(f"{picoseconds(skew)} ps" for skew in skews) + " |"
@@ -112,7 +116,7 @@ def report(values, corners, sweep_at):
               f"them at each skew. A window that reaches {picoseconds(skews[0])} ps or {picoseconds(skews[-1])} ps "
               "is cut by the sweep.",
               "",
-              f"| Corner | VSW | Edge | Best skew | Worst edge there | Within {AIM} ns | Within {LIMIT} ns |",
+              f"| Corner | VSW | Edge | Best skew | Settling there | Within {AIM} ns | Within {LIMIT} ns |",
               "|---|---|---|---|---|---|---|"]
     for vsw in vsws:
         for corner in [*corners, None]:

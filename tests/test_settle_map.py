@@ -139,3 +139,10 @@ def test_spice_numbers():
     assert sweep.number("25m") == sweep.number("0.025")
     with pytest.raises(sweep.SweepError):
         sweep.number("25 ps")
+
+
+@pytest.mark.parametrize("slowest, noted", [(4.975, True), (1.8, False)])
+def test_unsettled_runs_are_noted(tmp_path, slowest, noted):
+    code, report = run(tmp_path, full({("tt", "50p", "-25p"): slowest}))
+    assert code == 0
+    assert ("had not settled when the next change began" in report) == noted
