@@ -34,7 +34,8 @@ let unit = i(vsensep)
 let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
 let dump = abs(v(dump) - v(cm))
 let offnode = max2(v(xdut.upn), v(xdut.upz))
-set unit = "$&unit" vce1 = "$&vce" dump1 = "$&dump" off1 = "$&offnode"
+let vbcol = v(vb) - v(xdut.col)
+set unit = "$&unit" vce1 = "$&vce" dump1 = "$&dump" off1 = "$&offnode" vbcol = "$&vbcol"
 write states.raw
 
 * -1
@@ -132,6 +133,7 @@ let i_unit_ua = $unit * 1e6
 let vce_max = max2(max2(max2($vce1, $vce2), max2($vce3, $vce4)), max2($vce5, $vce6))
 let dump_mv = 1000 * max2(max2(max2($dump1, $dump2), max2($dump3, $dump4)), max2(max2($dump5, $dump6), max2($dump7, $dump8)))
 let vsw_margin_mv = 1000 * ($vsw - max2(max2($off1, $off2), $off3))
+let vb_col_mv = 1000 * $vbcol
 echo "i_zero_pct = $&i_zero_pct"
 echo "i_zero_dc_pct = $&i_zero_dc_pct"
 echo "i_zero_tran_pct = $&i_zero_tran_pct"
@@ -139,5 +141,6 @@ echo "i_unit_ua = $&i_unit_ua"
 echo "vce_max = $&vce_max"
 echo "dump_mv = $&dump_mv"
 echo "vsw_margin_mv = $&vsw_margin_mv"
+echo "vb_col_mv = $&vb_col_mv"
 .endc
 .end
