@@ -8,7 +8,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views test pytest rules signoff clean extract wiring stimuli study-settle-map
+.PHONY: all views test pytest rules signoff clean extract wiring stimuli study-settle-map study-window
 
 all: views
 
@@ -56,7 +56,7 @@ study-%: extract
 wiring: extract
 	$(RUN) -m mamtri.extracted build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP
 
-# SETTLE MAP
+# SETTLE MAP AND OPERATING WINDOW
 # Every run is one ngspice thread, so STUDY_JOBS is the number of cores taken.
 # signoff sim exits 1 when a row is missed, which much of a sweep does by design. The collectors
 # fail on any combination without its figures, so a failed run still fails the target.
@@ -68,3 +68,11 @@ study-settle-map: views
 	mkdir -p build/studies
 	signoff sim signoff/idac_unit.toml settle --corner $(SETTLE_CORNERS) $(SETTLE_AT) -j $(STUDY_JOBS) --out build/studies/settle_map | tee build/studies/settle_map.log || [ $$? -eq 1 ]
 	$(RUN) -m mamtri.settle_map --corners $(SETTLE_CORNERS) $(SETTLE_AT) --out doc/settle_map.md build/studies/settle_map/spec/values.csv
+
+WINDOW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+WINDOW_AT := --at vcas_shift=-25m,0,25m
+
+study-window: views
+	mkdir -p build/studies
+	signoff sim signoff/idac_unit.toml states rout --corner $(WINDOW_CORNERS) $(WINDOW_AT) -j $(STUDY_JOBS) --out build/studies/window | tee build/studies/window.log || [ $$? -eq 1 ]
+	$(RUN) -m mamtri.window --corners $(WINDOW_CORNERS) $(WINDOW_AT) --out doc/window.md build/studies/window.log
