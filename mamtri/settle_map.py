@@ -47,7 +47,7 @@ def runs(skews, passing):
     for index, (skew, good) in enumerate(zip(skews, passing)):
         if not good:
             continue
-        if found and index > 0 and passing[index - 1]:
+        if index and passing[index - 1]:
             found[-1][1] = skew
         else:
             found.append([skew, skew])
