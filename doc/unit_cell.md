@@ -100,3 +100,36 @@ Magic extracts no wire resistance on nets that reach an npn13G2, so the extracte
 | Metal3 trunk, 1 um wide, per 10.5 um quad pitch | 0.92 Ohm |
 
 The farthest device sees about 1.7 Ohm of bus and 1.8 Ohm of trunk more than the nearest. With 1.7 uA a device and so 64 uS of gm, 3.5 Ohm moves that device's share by 0.02%, and the shared route to RE is about 2 Ohm against 15.4 kOhm. The emitter routes inside one cell are therefore not a mismatch term. The routes between cells of the array are, and they are drawn and estimated with the array.
+
+## Settle map
+
+The settle bench was swept on the extracted cell over the control skew (a 100 ps gap to a 100 ps overlap in 25 ps steps), the control edge time (50 ps, 100 ps, 150 ps and 250 ps) and a fixed VSW of 1.75 V and 2.0 V, at tt, ss_hot and ff_hot. `make study-settle-map` runs the 216 simulations and writes doc/settle_map.md, which holds every figure and the skew windows at each edge time. It took 33 minutes on six cores.
+
+The cell meets the 1.2 ns settle row only in a narrow band of overlap, and the band moves with the edge time. The best overlap is about +25 ps at 50 ps edges, +50 ps at 100 ps, +75 ps at 150 ps and +100 ps or more at 250 ps. On either side of the best overlap the worst edge rises steeply, often by several tenths of a nanosecond within one 25 ps step.
+
+With the three corners taken together, the switch driver must deliver the following timing:
+- For 1.2 ns at VSW = 1.75 V, an overlap of +25 ps with edges of 50 ps to 100 ps, or an overlap of 0 to +25 ps with 50 ps edges.
+- For 0.9 ns at VSW = 1.75 V, an overlap of +25 ps with 50 ps edges, which is the only point of the grid.
+- For 1.2 ns at VSW = 2.0 V, 0 to +25 ps at 50 ps edges, a single skew at 100 ps and 150 ps edges, and nothing at 250 ps.
+- For 0.9 ns at VSW = 2.0 V, nothing, because tt never gets below 0.93 ns.
+
+No skew of the sweep meets 1.2 ns at ss_hot with 250 ps edges. The higher VSW raises the best figure at tt by 0.05 ns to 0.2 ns and narrows the windows at tt and ss_hot, which favours the low end of the switch rail's range.
+
+A gap is never good. A gap of 50 ps or more with 50 ps edges, and of 100 ps with 100 ps edges, leaves the outputs unsettled at the end of the 5 ns state, with the unit current still up to 17% low. The driver must therefore guarantee an overlap at every corner, and not only a small skew.
+
+Notes on the map:
+- The grid step of 25 ps is coarse against these windows, and several windows are a single grid point. A finer sweep around the best overlap is needed before the driver's timing limits are written.
+- Some points settle in under 0.2 ns (ss_hot and ff_hot near the best overlap), where the switching transient happens to stay inside the 1% band. These points are narrow and are not a design target.
+- The controls are ideal ramps between VSS and VSW. The driven row of the specification takes the extracted switch drivers in their place once they are built.
+
+## Operating window
+
+The bench bias takes a `vcas_shift` parameter that moves the VCAS of the cells while the replica, and with it VB and VSW, stays on the servo point. `make study-window` runs the states and rout benches with shifts of -25 mV, 0 and +25 mV at all five corners and writes doc/window.md. It took 1.5 minutes on six cores.
+
+At the servo point the cell's own collector sits 99 mV to 114 mV below VB, close to the 0.1 V that the servo sets on the replica. A 25 mV shift of VCAS moves this by about 22 mV. Over the whole window:
+- Rout stays above 1.6 GOhm and the largest VCE stays below 1.15 V (ss_cold, +25 mV), well inside their rows.
+- The largest sg13_lv voltage is 1.354 V (ff_cold, -25 mV), 0.3 V below the limit.
+- VSW above the off nodes falls by up to 61 mV at +25 mV, because VSW follows the replica while the off nodes follow the cell's own VCAS. The least is 262 mV at ff_cold.
+- The DC zero-state current stays below 0.0011% of the unit current.
+
+The transient zero-state figure misses the 0.01% row at ss_hot and ff_hot at every shift (0.026% to 0.028%). It is the mean current of the turn-off tail and hardly moves with VCAS, so a different VCAS setting will not fix that row.
