@@ -37,9 +37,11 @@ Hdl21 and its SG13G2 package (hdl21 and ihp-hdl21 from PyPI) install into .venv,
 | mamtri/raw.py | Reader of ngspice ASCII raw files, every plot, real and complex |
 | mamtri/voltages.py | `python -m mamtri.voltages`, the device voltage check that signoff runs after a bench (doc/checks.md) |
 | mamtri/dem.py | DEM reference: codes to cell states, state-change counts, stimuli; `make stimuli` rewrites tests/cases/dem_*.codes and doc/dem_load_steps.md |
+| mamtri/sweep.py | Reading of the values and printed figures of `signoff sim` sweeps, by corner and parameter |
+| mamtri/settle_map.py, mamtri/window.py | `make study-settle-map` and `make study-window` collect their sweeps into doc/settle_map.md and doc/window.md |
 | studies/ | ngspice decks run by `make study-unit-op` and `make study-dump-feed` on the extracted cell |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli, tests/fixtures files taken from elsewhere |
-| doc/ | Design notes (unit_cell.md, primitives.md, dem.md), the device voltage check (checks.md), the generated load-step table and the design review |
+| doc/ | Design notes (unit_cell.md, primitives.md, dem.md), the device voltage check (checks.md), the generated load-step table, settle map and operating window, and the design review |
 
 Every port is labelled in the top cell on its metal layer with datatype 25, with a pin shape on datatype 2.
