@@ -3,6 +3,7 @@ import itertools
 import os
 import re
 import tempfile
+from pathlib import Path
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
@@ -103,7 +104,7 @@ def read_printed(path, benches):
 
     A run that printed an error in place of its figures maps to that error as a string."""
     try:
-        lines = open(path).read().splitlines()
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise SweepError(f"cannot read {path}: {error.strerror}") from error
     found = {}
