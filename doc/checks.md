@@ -3,11 +3,11 @@
 Every sg13_lv and sg13_hv MOS device of a bench must stay within the maximum voltage that the SG13G2 Process Specification (Rev. 1.2) gives for it, on every pair of its terminals, at every point of every simulation and at every corner. We check this after each ngspice run of a bench with `python -m mamtri.voltages`, which signoff runs as a post script of the bench:
 
     [[bench]]
-    name = "probe"
-    deck = "benches/idac_unit/probe.sp"
+    name = "states"
+    deck = "benches/idac_unit/states.sp"
     post = "PYTHONPATH=. .venv/bin/python -m mamtri.voltages"
 
-The figures it prints are judged by signoff against spec rows, like any figure of the deck.
+The figures it prints are judged by signoff against spec rows, like any figure of the deck. In signoff/idac_unit.toml the states bench (every operating point, IREF off and the power-up ramp) and the settle bench (its six edges on a 10 ps grid) run the check, and the own rows lv_voltage and lv_voltage_edges hold lv_vmax to 1.65 V at every corner.
 
 ## Limits
 

@@ -110,7 +110,7 @@ The benches in benches/idac_unit/ are plain ngspice decks that `signoff run sign
 | states | one | Operating points in +1, -1 and 0, with IREF off in 0 and in +1, a power-up ramp (VHV over 10 us, IREF from 2 us to 12 us, 40 us in all) and two turn-off transients (+1 to 0 and -1 to 0 at 5 ns) | i_zero_pct, vce_max, lv_vmax |
 | rout | one | OUTP swept to 1.35 V, 1.65 V and 1.95 V in +1, then OUTN in -1; the smallest of the four chord resistances | rout_mohm |
 | noise | one, and a second copy on a quiet VB | .noise at 1 MHz of the current into OUTP in +1 | in_1mhz_pa, in_cell_pa |
-| settle | one | 0, +1, -1, 0, -1, +1, 0 with 5 ns per state, 50 ps edges, 50% points aligned, method=gear and a 2 ps maximum step | t_settle_ns, q_asym_pct |
+| settle | one | 0, +1, -1, 0, -1, +1, 0 with 5 ns per state, 50 ps edges, 50% points aligned, method=gear and a 2 ps maximum step | t_settle_ns, q_asym_pct, lv_vmax |
 | mismatch | twenty, each in +1 into its own OUTP | Operating point of each of 40 Monte Carlo samples at tt | sigma_pct |
 
 The figures follow the Verification section of the plan:
@@ -119,7 +119,7 @@ The figures follow the Verification section of the plan:
 - t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. The settled value is the mean over the last 0.5 ns before any control moves again. mamtri.settling measures it from the waveform after each run and also counts a step of more than the band between two points as unsettled, so ringing never reads as settled.
 - q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges (from 0.5 ns before the edge to Tsub after it, against an ideal step) as a share of I Tsub.
 - sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
-- lv_vmax comes from mamtri.voltages (doc/checks.md) after each states run. It reads every operating point and every point of the ramp, and takes the largest voltage across any terminal pair of any sg13_lv device. An own row holds it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3).
+- lv_vmax comes from mamtri.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3).
 
 ### Bench bias
 
