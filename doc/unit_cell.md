@@ -222,11 +222,11 @@ Notes on the map:
 
 ## Operating window
 
-The bench bias takes a `vcas_shift` parameter that moves the VCAS of the cells while the replica, and with it VB and VSW, stays on the servo point. `make study-window` runs the states and rout benches with shifts of -25 mV, 0 and +25 mV at all five corners and writes doc/window.md. It took 1.5 minutes on six cores.
+The bench bias takes a `vcas_shift` parameter that moves the VCAS of the cells while the replica, and with it VB and VSW, stays on the servo point. `make study-window` runs the states and rout benches with shifts of -25 mV, 0 and +25 mV at all five corners and writes doc/window.md. The table there comes from the run on commit e8fa577 (`make study-window STUDY_JOBS=2`, 3.6 minutes).
 
 At the servo point the cell's own collector sits 99 mV to 114 mV below VB, close to the 0.1 V that the servo sets on the replica. A 25 mV shift of VCAS moves this by about 22 mV. Over the whole window:
 - Rout stays above 1.6 GOhm and the largest VCE stays below 1.15 V (ss_cold, +25 mV), well inside their rows.
-- The largest sg13_lv voltage is 1.354 V (ff_cold, -25 mV), 0.3 V below the limit.
+- The largest sg13_lv voltage is 1.353 V (ff_cold, -25 mV), 0.3 V below the limit.
 - VSW above the off nodes falls by up to 61 mV at +25 mV, because VSW follows the replica while the off nodes follow the cell's own VCAS. The least is 262 mV at ff_cold.
 - The DC zero-state current stays below 0.0011% of the unit current.
 
