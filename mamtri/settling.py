@@ -95,11 +95,13 @@ def measure(plot):
     first = state_at(controls, 0, level)
     if first is None:
         raise SettleError("no single control is low at the start")
-    # A state ends where the next change starts to move any control, so the settled value and the
-    # settling search never see the next edge. With a gap the controls rest again, both off, before
-    # the next incoming edge, so the state ends with its first rest and not its last.
+    # A state rests while every control is at a rail and exactly one is low. It ends where the next
+    # change starts to move any control, so the settled value and the settling search never see the
+    # next edge. An overlap (two low) or a gap (none low) that holds still is no rest of a state.
     rail = np.asarray(plot.vector("v(vsw)"), dtype=float)
-    quiet = np.all([(np.abs(wave) < QUIET * rail) | (np.abs(wave - rail) < QUIET * rail) for wave in controls.values()], axis=0)
+    lows = [np.abs(wave) < QUIET * rail for wave in controls.values()]
+    highs = [np.abs(wave - rail) < QUIET * rail for wave in controls.values()]
+    quiet = np.all([low | high for low, high in zip(lows, highs)], axis=0) & (np.sum(lows, axis=0) == 1)
     edges = []
     before = first
     for number, (moment, after) in enumerate(events):

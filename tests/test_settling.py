@@ -355,3 +355,25 @@ def test_gap_longer_than_the_edge_ends_each_state_at_its_outgoing_edge(tmp_path)
     worst = max(max(edge.settle.values()) for edge in edges_found)
     assert unit == pytest.approx(UNIT, rel=1e-3)
     assert worst == pytest.approx(FAST * math.log(100), rel=0.05)
+
+
+def test_overlap_longer_than_the_edge_is_no_rest_of_a_state(tmp_path):
+    # With an overlap longer than the edge both controls sit low for a while after the incoming
+    # edge. That must not end the state.
+    overlap = 100e-12
+    vectors = bench()
+    time = vectors["time"]
+    edges, _ = boundaries(BENCH_ORDER)
+    for state, name in LOW.items():
+        wave = np.full_like(time, 0.0 if BENCH_ORDER[0] == state else VSW)
+        for moment, before, after in zip(edges, BENCH_ORDER, BENCH_ORDER[1:]):
+            if after == state:
+                wave = wave * (1 - np.clip((time - moment + overlap / 2) / EDGE + 0.5, 0.0, 1.0))
+            elif before == state:
+                ramp = np.clip((time - moment - overlap / 2) / EDGE + 0.5, 0.0, 1.0)
+                wave = wave + (VSW - wave) * ramp
+        vectors[name] = wave
+    edges_found, unit, _, _ = measure(write_raw(tmp_path / "settle.data", vectors))
+    assert len(edges_found) == len(BENCH_ORDER) - 1
+    assert unit == pytest.approx(UNIT, rel=1e-3)
+    assert max(max(edge.settle.values()) for edge in edges_found) < 1e-9
