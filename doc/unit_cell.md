@@ -134,18 +134,20 @@ The replica takes OUTN so that the planted dump_shorted fault, which moves the d
 
 ## Figures over corners
 
-From `signoff run signoff/idac_unit.toml` on commit 7241747 (the cell with one n-well per switch), on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt.
+From `signoff run signoff/idac_unit.toml` on commit 133614d (the cell with one n-well per switch), on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt. The run on commit 7241747 gave the same figures to within 0.05%.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | settle, t_settle_ns (ns) | 1.2 max | 0.933 | 0.904 | 0.945 | 0.777 | 0.764 | met without the well junctions, see below |
 | zero_state, i_zero_pct (%) | 0.01 max | 0.00023 | 7.5e-7 | 0.0263 | 1.6e-6 | 0.0274 | missed at ss_hot and ff_hot |
-| rout, rout_mohm (MOhm) | 5 min | 3076 | 3958 | 1788 | 3697 | 1877 | met |
+| rout, rout_mohm (MOhm) | 5 min | 3076 | 3958 | 1788 | 3697 | 1878 | met |
 | noise, in_1mhz_pa (pA/rtHz) | 2 max | 1.333 | 1.135 | 1.437 | 1.253 | 1.580 | met |
 | vce, vce_max (V) | 1.5 max | 0.873 | 1.123 | 0.723 | 0.927 | 0.587 | met |
 | asym, q_asym_pct (%, stretch) | 2 max | 1.20 | 1.15 | 0.59 | 1.53 | 0.53 | met |
 | mismatch, sigma_pct (%) | 0.5 max, every sample | 0.164 to 0.333 over 40 samples, worst in sample 34 | | | | | met |
 | lv_voltage, lv_vmax (V), own row | 1.65 max | 1.151 | 1.207 | 0.922 | 1.332 | 0.884 | met |
+| lv_voltage_edges, lv_vmax of the settle bench (V), own row | 1.65 max | 1.162 | 1.220 | 0.931 | 1.344 | 0.891 | met |
+| bench_unit_states, i_unit_ua (uA), own row | 19 to 21 | 20.03 | 19.89 | 19.96 | 20.10 | 20.14 | met, and the same in the noise and settle benches |
 | dump_feed_states, dump_mv (mV), own row | 50 max | 2.30 | 2.33 | 2.37 | 2.23 | 2.26 | met |
 | dump_feed_settle, dump_mv (mV), own row | 50 max | 1.22 | 1.27 | 1.19 | 1.48 | 1.20 | met |
 
