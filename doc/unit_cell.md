@@ -203,7 +203,7 @@ The keeper of the next issue holds each off node from the bias, a little below i
 
 ## Settle map
 
-The settle bench was swept on the extracted cell over the control skew (a 100 ps gap to a 100 ps overlap in 25 ps steps), the control edge time (50 ps, 100 ps, 150 ps and 250 ps) and a fixed VSW of 1.75 V and 2.0 V, at tt, ss_hot and ff_hot. `make study-settle-map` runs the 216 simulations and writes doc/settle_map.md, which holds every figure and the skew windows at each edge time. It took 33 minutes on six cores.
+The settle bench was swept on the extracted cell over the control skew (a 100 ps gap to a 100 ps overlap in 25 ps steps), the control edge time (50 ps, 100 ps, 150 ps and 250 ps) and a fixed VSW of 1.75 V and 2.0 V, at tt, ss_hot and ff_hot. `make study-settle-map` runs the 216 simulations and writes doc/settle_map.md, which holds every figure and the skew windows at each edge time. The map there comes from the run on commit 133614d (`make study-settle-map STUDY_JOBS=6`, 32 minutes). The extracted cell of that run has no switch n-well junctions (see Switch n-well junction), so every figure of the map is optimistic, and the next issue maps the changed cell again.
 
 The cell meets the 1.2 ns settle row only in a narrow band of overlap, and the band moves with the edge time. The best overlap is about +25 ps at 50 ps edges, +50 ps at 100 ps, +75 ps at 150 ps and +100 ps or more at 250 ps. On either side of the best overlap the worst edge rises steeply, often by several tenths of a nanosecond within one 25 ps step.
 
@@ -215,9 +215,10 @@ With the three corners taken together, the switch driver must deliver the follow
 
 No skew of the sweep meets 1.2 ns at ss_hot with 250 ps edges. The higher VSW raises the best figure at tt by 0.05 ns to 0.2 ns and narrows the windows at tt and ss_hot, which favours the low end of the switch rail's range.
 
-A gap is never good. A gap of 50 ps or more with 50 ps edges, and of 100 ps with 100 ps edges, leaves the outputs unsettled at the end of the 5 ns state, with the unit current still up to 17% low. The driver must therefore guarantee an overlap at every corner, and not only a small skew.
+A gap is never good. With 50 ps edges a gap of 25 ps to 100 ps takes 1.16 ns to 1.48 ns at tt and 1.47 ns to 2.06 ns at ss_hot, because the npn pulls the collector down while both paths are off. The driver must therefore guarantee an overlap at every corner, and not only a small skew.
 
 Notes on the map:
+- A first run of the map read every gap longer than the edge as unsettled for the whole state. The settling measure then took the settled value from the moment when both controls rested off. mamtri.settling now takes a state's rest only where one control is low, with tests for both a gap and an overlap longer than the edge.
 - The grid step of 25 ps is coarse against these windows, and several windows are a single grid point. A finer sweep around the best overlap is needed before the driver's timing limits are written.
 - Some points settle in under 0.2 ns (ss_hot and ff_hot near the best overlap), where the switching transient happens to stay inside the 1% band. These points are narrow and are not a design target.
 - The controls are ideal ramps between VSS and VSW. The driven row of the specification takes the extracted switch drivers in their place once they are built.
