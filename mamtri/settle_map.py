@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from mamtri import sweep
+from mamtri import dem, sweep
 
 COMMAND = "make study-settle-map"
 ROW = "settle"  # the spec row of settle.t_settle_ns
@@ -145,7 +145,7 @@ def main(argv=None):
         sweep_at = sweep.parse_at(arguments.at)
         values = collect(arguments.values, corners, sweep_at)
         sweep_at = {axis: sorted(sweep_at[axis]) for axis in AXES}
-        sweep.write_atomic(arguments.out, report(values, corners, sweep_at))
+        dem.write_atomic(arguments.out, report(values, corners, sweep_at))
     except (sweep.SweepError, OSError) as error:
         print(f"mamtri.settle_map: {error}", file=sys.stderr)
         return 2

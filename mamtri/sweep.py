@@ -1,9 +1,8 @@
 import csv
 import itertools
-import os
 import re
-import tempfile
 from pathlib import Path
+
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
@@ -144,18 +143,3 @@ def figure(printed, bench, corner, point, name):
         return float(run[name])
     except ValueError:
         raise SweepError(f"{bench} at {where}: {name} = {run[name]!r} is not a number") from None
-
-
-# OUTPUT
-def write_atomic(path, text):
-    """Write through a temporary file, so a failed run leaves the old file whole."""
-    folder = os.path.dirname(path) or "."
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".sweep-")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise

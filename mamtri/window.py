@@ -2,7 +2,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from mamtri import sweep
+from mamtri import dem, sweep
 
 COMMAND = "make study-window"
 AXIS = "vcas_shift"
@@ -86,7 +86,7 @@ def main(argv=None):
     try:
         sweep_at = sweep.parse_at(arguments.at)
         table = collect(arguments.logs, corners, sweep_at)
-        sweep.write_atomic(arguments.out, report(table, corners, sorted(sweep_at[AXIS])))
+        dem.write_atomic(arguments.out, report(table, corners, sorted(sweep_at[AXIS])))
     except (sweep.SweepError, OSError) as error:
         print(f"mamtri.window: {error}", file=sys.stderr)
         return 2

@@ -46,21 +46,21 @@ def boundaries(order, holds=None):
     return [START + sum(holds[:index]) for index in range(1, len(order))], START + sum(holds)
 
 
-def bench(order=BENCH_ORDER, holds=None, taus=FAST, levels=None):
-    """Controls that hand over at each boundary with their 50% points on it, and outputs that move
-    from level to level as first-order steps from each boundary. taus is one time constant, or a
-    list with one {output: tau} per boundary."""
+def bench(order=BENCH_ORDER, holds=None, taus=FAST, levels=None, skew=0.0):
+    """Controls that hand over at each boundary, the incoming 50% point skew/2 before it and the
+    outgoing one skew/2 after it (a negative skew is a gap), and outputs that move from level to
+    level as first-order steps from each boundary. taus is one time constant, or a list with one
+    {output: tau} per boundary."""
     edges, stop = boundaries(order, holds)
     time = np.round(np.arange(0.0, stop + STEP / 2, STEP), 15)
     vectors = {"time": time, "v(vsw)": np.full_like(time, VSW)}
     for state, name in LOW.items():
         wave = np.full_like(time, 0.0 if order[0] == state else VSW)
         for moment, before, after in zip(edges, order, order[1:]):
-            ramp = np.clip((time - moment) / EDGE + 0.5, 0.0, 1.0)
             if after == state:
-                wave = wave * (1 - ramp)
+                wave = wave * (1 - np.clip((time - moment + skew / 2) / EDGE + 0.5, 0.0, 1.0))
             elif before == state:
-                wave = wave + (VSW - wave) * ramp
+                wave = wave + (VSW - wave) * np.clip((time - moment - skew / 2) / EDGE + 0.5, 0.0, 1.0)
         vectors[name] = wave
     levels = levels or {"i(vsensep)": {"+1": UNIT}, "i(vsensen)": {"-1": UNIT}}
     for name, on in levels.items():
@@ -324,18 +324,9 @@ def test_gap_longer_than_the_edge_ends_each_state_at_its_outgoing_edge(tmp_path)
     # With a gap the controls rest between the outgoing rise and the incoming fall, both off. That
     # rest belongs to no state, and the settled value must come from before it.
     gap = 100e-12
-    vectors = bench()
+    vectors = bench(skew=-gap)
     time = vectors["time"]
     edges, _ = boundaries(BENCH_ORDER)
-    for state, name in LOW.items():
-        wave = np.full_like(time, 0.0 if BENCH_ORDER[0] == state else VSW)
-        for moment, before, after in zip(edges, BENCH_ORDER, BENCH_ORDER[1:]):
-            if after == state:
-                wave = wave * (1 - np.clip((time - moment - gap / 2) / EDGE + 0.5, 0.0, 1.0))
-            elif before == state:
-                ramp = np.clip((time - moment + gap / 2) / EDGE + 0.5, 0.0, 1.0)
-                wave = wave + (VSW - wave) * ramp
-        vectors[name] = wave
     # Each output falls when its own switch turns off and rises when it turns on, so both are off
     # through the gap.
     for name, state in (("i(vsensep)", "+1"), ("i(vsensen)", "-1")):
@@ -360,19 +351,7 @@ def test_gap_longer_than_the_edge_ends_each_state_at_its_outgoing_edge(tmp_path)
 def test_overlap_longer_than_the_edge_is_no_rest_of_a_state(tmp_path):
     # With an overlap longer than the edge both controls sit low for a while after the incoming
     # edge. That must not end the state.
-    overlap = 100e-12
-    vectors = bench()
-    time = vectors["time"]
-    edges, _ = boundaries(BENCH_ORDER)
-    for state, name in LOW.items():
-        wave = np.full_like(time, 0.0 if BENCH_ORDER[0] == state else VSW)
-        for moment, before, after in zip(edges, BENCH_ORDER, BENCH_ORDER[1:]):
-            if after == state:
-                wave = wave * (1 - np.clip((time - moment + overlap / 2) / EDGE + 0.5, 0.0, 1.0))
-            elif before == state:
-                ramp = np.clip((time - moment - overlap / 2) / EDGE + 0.5, 0.0, 1.0)
-                wave = wave + (VSW - wave) * ramp
-        vectors[name] = wave
+    vectors = bench(skew=100e-12)
     edges_found, unit, _, _ = measure(write_raw(tmp_path / "settle.data", vectors))
     assert len(edges_found) == len(BENCH_ORDER) - 1
     assert unit == pytest.approx(UNIT, rel=1e-3)
