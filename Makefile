@@ -1,4 +1,5 @@
 PYTHON_BASE ?= python3
+BASE := $(shell $(PYTHON_BASE) -c 'import sys; print(sys.executable)' 2>/dev/null)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
@@ -8,17 +9,27 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views test pytest rules signoff clean extract wiring stimuli study-settle-map study-window
+.PHONY: all venv views test pytest rules signoff clean extract wiring stimuli netlists study-settle-map study-window FORCE
 
 all: views
 
-$(VENV)/installed: requirements.txt
-	$(PYTHON_BASE) -m venv $(VENV)
+# VENV
+# The venv is made from the interpreter that PYTHON_BASE names, by its path, and made afresh when that
+# path changes. requirements.txt installs Hdl21 only below Python 3.13; elsewhere the netlists take the plain path.
+$(VENV)/base: FORCE
+	@[ -n "$(BASE)" ] || { echo "make: PYTHON_BASE=$(PYTHON_BASE) is not a Python interpreter" >&2; exit 1; }
+	@if [ "$$(cat $@ 2>/dev/null)" != "$(BASE)" ]; then rm -rf $(VENV) && mkdir -p $(VENV) && echo "$(BASE)" > $@; fi
+
+$(VENV)/installed: requirements.txt $(VENV)/base
+	$(BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+venv: $(VENV)/installed
+	@echo "venv: $(BASE), Python $$($(PYTHON) -c 'import platform; print(platform.python_version())'), netlists by the $$($(RUN) -c 'from mamtri import schematic; print(schematic.PATH)') path"
+
 # NETLISTS AND LAYOUTS
-views: $(VENV)/installed
+views: venv
 	$(RUN) -m mamtri.build --out build
 
 test: pytest rules signoff
@@ -28,7 +39,7 @@ pytest: views
 
 # EDGE DUMMIES AND GUARD RINGS OF EVERY BUILT LAYOUT
 rules: views
-	$(RUN) -m mamtri.rules build/gds/*.gds
+	$(RUN) -m mamtri.measure.rules build/gds/*.gds
 
 # SIGN-OFF, WHOLE, ON WHAT WAS JUST BUILT
 signoff: views
@@ -38,9 +49,15 @@ signoff: views
 clean:
 	rm -rf build
 
+# HDL21 REFERENCE NETLISTS
+# Committed under tests/cases/netlists; tests/test_netlists.py holds them equal to what Hdl21 writes
+# and compares the plain path with them device by device.
+netlists: venv
+	$(RUN) -m mamtri.build --reference tests/cases/netlists
+
 # DEM STIMULI AND LOAD-STEP REPORT
 # Both are committed; tests/test_dem.py fails when they drift from their generator.
-stimuli: $(VENV)/installed
+stimuli: venv
 	$(RUN) -m mamtri.dem stimuli --out tests/cases
 	$(RUN) -m mamtri.dem report --out doc/dem_load_steps.md
 
@@ -54,7 +71,7 @@ study-%: extract
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/$(subst -,_,$*).cir | tee $(subst -,_,$*).log
 
 wiring: extract
-	$(RUN) -m mamtri.extracted build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP
+	$(RUN) -m mamtri.measure.wiring build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP
 
 # SWITCH N-WELL JUNCTIONS
 # Magic extracts no n-well junction, so these rerun a bench with the kit's junction model added by hand.
@@ -75,7 +92,7 @@ SETTLE_AT := --at skew=-100p,-75p,-50p,-25p,0,25p,50p,75p,100p --at edge=50p,100
 study-settle-map: views
 	mkdir -p build/studies
 	signoff sim signoff/idac_unit.toml settle --corner $(SETTLE_CORNERS) $(SETTLE_AT) -j $(STUDY_JOBS) --out build/studies/settle_map | tee build/studies/settle_map.log || [ $$? -eq 1 ]
-	$(RUN) -m mamtri.settle_map --corners $(SETTLE_CORNERS) $(SETTLE_AT) --out doc/settle_map.md build/studies/settle_map/spec/values.csv
+	$(RUN) -m mamtri.studies.settle_map --corners $(SETTLE_CORNERS) $(SETTLE_AT) --out doc/settle_map.md build/studies/settle_map/spec/values.csv
 
 WINDOW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 WINDOW_AT := --at vcas_shift=-25m,0,25m
@@ -83,4 +100,4 @@ WINDOW_AT := --at vcas_shift=-25m,0,25m
 study-window: views
 	mkdir -p build/studies
 	signoff sim signoff/idac_unit.toml states rout --corner $(WINDOW_CORNERS) $(WINDOW_AT) -j $(STUDY_JOBS) --out build/studies/window | tee build/studies/window.log || [ $$? -eq 1 ]
-	$(RUN) -m mamtri.window --corners $(WINDOW_CORNERS) $(WINDOW_AT) --out doc/window.md build/studies/window.log
+	$(RUN) -m mamtri.studies.window --corners $(WINDOW_CORNERS) $(WINDOW_AT) --out doc/window.md build/studies/window.log

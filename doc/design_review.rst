@@ -164,3 +164,83 @@ One reviewer with the requirements and the plan read the settling, driver and bi
      - minor
      - The driver step re-sizes the cell over the driver's box and freezes its layout
      - Open: the next two issues (settling over a driver's box, and the switch driver)
+
+Fourth review
+-------------
+
+One reviewer with the requirements and the plan read the move of the switch wells onto a rail VNW, the keepers, the bias signed off alone, the VB noise limit and the plain-SPICE path, and checked them with operating points of single kit devices. Only the last two findings concern parts built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - ss_hot, every cell in 0, wells on a rail at the on switch's source level (0.93 V): the off node is forward-biased into its well, 5.6 nA per off path
+     - serious
+     - VNW of its own, at or below 1.65 V and no lower than 0.3 V below the highest off node at every corner
+     - Open: idac_unit:spec:settle and idac_unit:spec:zero_state, until the cell with its well rail is built
+   * - 25
+     - ss_hot, VKEEP as the well rail 0.1 V below a 1.73 V float level: 1.7 nA per off path and 1.63 V from gate to well
+     - serious
+     - Wells on VNW, never on VKEEP
+     - Open: as for 24
+   * - 26
+     - sg13_lv_nmos keeper with its gate at VSW while its path is off: 0.16 V to 0.38 V over 1.65 V
+     - serious
+     - A keeper whose every terminal pair stays inside its own limit
+     - Open: as for 24. The device voltage check (doc/checks.md) judges every keeper once the cell has them
+   * - 27
+     - ss_hot, static code: 40 keepers return about 68 nA into VKEEP
+     - minor
+     - VKEEP and VNW held within 50 mV in both directions
+     - Open: idac_bias:* (row rail_droop)
+   * - 28
+     - A well above its source adds 29 mV to the on switch's drop at ss_hot, which the replica must share
+     - minor
+     - Replica switch in a well on the same rail; settle map and window rerun
+     - Open: idac_bias:* and the settle map of the changed cell
+   * - 29
+     - The bias's rows would gate nothing while CI runs two configurations
+     - minor
+     - ``make test`` runs every configuration in CONFIGS
+     - ``make test`` loops over CONFIGS, which holds signoff/idac_unit.toml. The bias's configuration is open (idac_bias:*)
+   * - 30
+     - On Python 3.13 alone hdl21 7.0 does not install, so a test that builds both ways cannot run
+     - minor
+     - Hdl21 netlists committed as generated files; the plain path compared with them on every machine
+     - tests/test_netlists.py: the committed netlists in tests/cases/netlists (``make netlists``) equal Hdl21's output wherever requirements.txt installs it, and every block built with hdl21 hidden from the import path matches them device by device. ``make`` and ``make test`` pass with PYTHON_BASE=/usr/bin/python3
+
+Fifth review
+------------
+
+One reviewer with the requirements and the plan read the sink cascode, keeper and well-rail change, and worked its cases with operating points and DC sweeps of single kit devices. None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A keeper still on while its switch conducts feeds 9.5 uA to 17.5 uA into the sink, and more than about 0.15 ns of keeper overlap breaks the cell's 0.9 ns
+     - serious
+     - Two driver outputs per control, break-before-make against their own switch, keeper timing an axis of the settle box
+     - Open: idac_unit:spec:settle_driven and idac:driver:timing
+   * - 32
+     - Power-up with VCAS raised on IREF while VNW follows a low VB: 0.42 mA to 0.82 mA into VNW, or up to 1.9 V VCE on the sink cascode
+     - serious
+     - Power-up order of VNW, VKEEP, VCB and VCAS
+     - Open: idac:bias:startup and idac_bias:* (row startup)
+   * - 33
+     - VCAS - VKEEP held at its tt value gives 0.61 nA per off path at ff_hot, 6.6 nA to 22 nA at the ss value
+     - minor
+     - VKEEP = VB + 0.65 V, or from VCAS through an hv nmos replica at a fixed small current
+     - Open: idac_unit:spec:zero_state until the cell with keepers is built

@@ -153,3 +153,40 @@ def layer_boxes(cell, layout, layer, datatype=None):
     region = db.Region(cell.begin_shapes_rec(kit.layer(layout, layer, datatype)))
     region.merge()
     return [(b.left * kit.DBU, b.bottom * kit.DBU, b.right * kit.DBU, b.top * kit.DBU) for b in (p.bbox() for p in region.each())]
+
+
+# BLOCKS
+@dataclass
+class Block:
+    name: str
+    module: object
+    canvas: Canvas
+    ports: list
+    anchors: dict = field(default_factory=dict)  # named boxes (um) that the level above wires to
+
+    @property
+    def cell(self):
+        return self.canvas.cell
+
+    @property
+    def box(self):
+        return bbox(self.cell)
+
+
+# BOX ARITHMETIC
+def moved(box, x, y):
+    return (round(box[0] + x, 3), round(box[1] + y, 3), round(box[2] + x, 3), round(box[3] + y, 3))
+
+
+def union(boxes):
+    if not boxes:
+        raise DrawError("no boxes to enclose")
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def snap_up(value):
+    return round(math.ceil(value / kit.GRID - 1e-6) * kit.GRID, 3)
+
+
+def on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6

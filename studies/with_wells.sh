@@ -25,7 +25,7 @@ for folder in "$out"/spec/"$bench"/*/; do
     fi
     printf '%s: ' "$corner"
     if [ "$bench" = settle ]; then
-        SIGNOFF_DIR="$folder" PYTHONPATH=. .venv/bin/python -m mamtri.settling | grep -E "^(t_settle_ns|q_asym_pct)" | tr '\n' ' '
+        SIGNOFF_DIR="$folder" PYTHONPATH=. .venv/bin/python -m mamtri.measure.settling | grep -E "^(t_settle_ns|q_asym_pct)" | tr '\n' ' '
     else
         grep -E "^[a-z_]+ = " "$folder/run_well.log" | tr '\n' ' '
     fi

@@ -1,12 +1,13 @@
 import pytest
 
-from mamtri import build, cells, kit
+from mamtri import build, kit
+from mamtri.blocks import idac_unit
 
 
 @pytest.fixture(scope="session")
 def unit():
     layout = kit.new_layout()
-    return cells.idac_unit(layout)
+    return idac_unit.idac_unit(layout)
 
 
 @pytest.fixture(scope="session")

@@ -1,25 +1,20 @@
-import io
 import re
 import tomllib
 from collections import Counter
 
-import hdl21 as h
 import klayout.db as db
 import pytest
 
-from mamtri import build, cells, kit, primitives, rules
+from mamtri import build, kit, schematic
+from mamtri.blocks import idac_unit
 from mamtri.draw import DrawError, dbu, snap
+from mamtri.measure import rules
+from mamtri.primitives import mos, rppd
 
 PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
 NWELL_TO_HV_ACTIV = 0.62  # NW.d1
 COLUMN_HALF = 1.2  # holds one column's shapes and none of the bar ends outside the columns
 METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4", (67, 25): "metal5", (126, 25): "topmetal1"}
-
-
-def netlist(module):
-    stream = io.StringIO()
-    h.netlist(module, stream, fmt="spice")
-    return stream.getvalue()
 
 
 def devices(text):
@@ -47,7 +42,7 @@ def labels(block):
 
 
 def test_unit_ports_in_plan_order(unit):
-    assert [port.name for port in unit.module.ports.values()] == PLAN_PORTS
+    assert schematic.port_names(unit.module) == PLAN_PORTS
     assert unit.ports == PLAN_PORTS
 
 
@@ -56,7 +51,7 @@ def test_every_unit_port_labelled_on_metal_in_top_cell(unit):
 
 
 def test_unit_devices(unit):
-    text = netlist(unit.module)
+    text = schematic.netlist(unit.module)
     assert "npn_quad" in text and "rppd_resistor" not in text
     per_module = {}
     for block in text.split(".SUBCKT ")[1:]:
@@ -83,7 +78,7 @@ def test_unit_devices(unit):
 
 
 def test_twelve_live_npn_and_dummies_tied_low(blocks):
-    lines = netlist(blocks["npn_quad"].module).splitlines()
+    lines = schematic.netlist(blocks["npn_quad"].module).splitlines()
     nets = Counter(lines[index + 1].strip() for index, line in enumerate(lines) if line.startswith("xq"))
     assert nets == {"+ C B E VSS": 4, "+ VSS VSS VSS VSS": 2}
 
@@ -115,7 +110,7 @@ def test_output_paths_identical(variant):
 
 def test_odd_segment_count_is_refused():
     with pytest.raises(DrawError, match="even"):
-        primitives.rppd_resistor(kit.new_layout(), segments=9)
+        rppd.rppd_resistor(kit.new_layout(), segments=9)
 
 
 def test_unknown_block_is_refused(tmp_path):
@@ -134,9 +129,9 @@ def test_build_writes_views(tmp_path):
 
 def test_cascode_source_meets_switch_strip():
     layout = kit.new_layout()
-    switches = primitives.switch_triple(layout)
-    cascodes = primitives.cascode_triple(layout, source_strip=switches.anchors["upper_strip"])
-    for upper in primitives.UPPER:
+    switches = mos.switch_triple(layout)
+    cascodes = mos.cascode_triple(layout, source_strip=switches.anchors["upper_strip"])
+    for upper in mos.UPPER:
         below, above = switches.anchors[upper], cascodes.anchors[upper]
         assert (below[0], below[2]) == (above[0], above[2])
 
@@ -156,7 +151,7 @@ def region(block, name):
 
 
 def test_every_switch_bulk_on_its_own_upper_net(blocks):
-    lines = netlist(blocks["switch_triple"].module).splitlines()
+    lines = schematic.netlist(blocks["switch_triple"].module).splitlines()
     nets = sorted(lines[index + 1].strip() for index, line in enumerate(lines) if line.startswith("xm"))
     assert nets == ["+ UPN SWN_N COL UPN", "+ UPP SWP_N COL UPP", "+ UPZ SWZ_N COL UPZ"]
     assert "VSW" not in blocks["switch_triple"].ports
@@ -168,13 +163,13 @@ def test_switch_wells_apart_each_with_its_own_tap(blocks):
     assert len(wells) == 3
     for index, well in enumerate(wells):
         for other in wells[index + 1:]:
-            assert well.separation_check(other, dbu(primitives.WELL_SPACE)).is_empty()
+            assert well.separation_check(other, dbu(mos.WELL_SPACE)).is_empty()
 
     # each upper strip reaches exactly one n-tap, inside a well of its own
     taps = (region(block, "activ") - region(block, "psd")) & region(block, "nwell")
     metal = region(block, "metal1")
     holders = []
-    for upper in primitives.UPPER:
+    for upper in mos.UPPER:
         strip = db.Region(db.Box(*(dbu(value) for value in block.anchors[upper])))
         joined = [piece for piece in metal.each() if not (db.Region(piece) & strip).is_empty()]
         assert len(joined) == 1, upper
@@ -188,7 +183,7 @@ def test_multi_finger_device_is_refused():
     layout = kit.new_layout()
     device = kit.pcell(layout, "pmos", w="2u", l="0.13u", ng="2")
     with pytest.raises(DrawError, match="two metal1 strips"):
-        primitives.fingers(layout, device)
+        mos.fingers(layout, device)
 
 
 def test_every_built_block_is_a_signoff_cell():
@@ -208,7 +203,7 @@ VARIANTS = {
 @pytest.fixture(scope="module", params=sorted(VARIANTS))
 def variant(request):
     sizes = VARIANTS[request.param]
-    return sizes, cells.idac_unit(kit.new_layout(), request.param, **sizes)
+    return sizes, idac_unit.idac_unit(kit.new_layout(), request.param, **sizes)
 
 
 def test_variant_keeps_ports_labelled(variant):
@@ -219,7 +214,7 @@ def test_variant_keeps_ports_labelled(variant):
 
 def test_variant_devices_follow_sizes(variant):
     sizes, block = variant
-    text = netlist(block.module)
+    text = schematic.netlist(block.module)
     per_module = {chunk.split()[0]: devices(chunk) for chunk in text.split(".SUBCKT ")[1:]}
     assert per_module[block.name][f"{block.name}_npn_quad"] == sizes.get("quads", 3)
     assert per_module[f"{block.name}_rppd"]["rppd"] == sizes.get("segments", 10) + 2
@@ -261,5 +256,5 @@ def test_variant_switch_wells_clear_of_cascodes(variant):
 def test_bad_unit_size_is_refused(sizes, message):
     layout = kit.new_layout()
     with pytest.raises(DrawError, match=re.escape(message)):
-        cells.idac_unit(layout, **sizes)
+        idac_unit.idac_unit(layout, **sizes)
     assert not layout.has_cell("idac_unit")

@@ -1,12 +1,11 @@
-import io
 from collections import Counter
 
-import hdl21 as h
 import klayout.db as db
 import pytest
 
-from mamtri import build, kit, primitives
+from mamtri import build, kit, schematic
 from mamtri.draw import Canvas, DrawError, dbu, layer_boxes
+from mamtri.primitives import cmim
 
 SHAPES = {"2x2": dict(columns=2, rows=2), "4x1": dict(columns=4, rows=1)}
 
@@ -14,14 +13,8 @@ SHAPES = {"2x2": dict(columns=2, rows=2), "4x1": dict(columns=4, rows=1)}
 @pytest.fixture(scope="module", params=list(SHAPES))
 def array(request):
     shape = SHAPES[request.param]
-    block = primitives.cmim_array(kit.new_layout(), **shape)
+    block = cmim.cmim_array(kit.new_layout(), **shape)
     return block, shape["columns"], shape["rows"]
-
-
-def netlist(module):
-    stream = io.StringIO()
-    h.netlist(module, stream, fmt="spice")
-    return stream.getvalue()
 
 
 def merged(canvas, layer):
@@ -67,12 +60,12 @@ def live_positions(block):
 
 def test_unit_counts_in_netlist(array):
     block, columns, rows = array
-    lines = netlist(block.module).splitlines()
+    lines = schematic.netlist(block.module).splitlines()
     nets = Counter(lines[index + 1].strip() for index, line in enumerate(lines) if line.startswith("xc"))
     models = Counter(lines[index + 2].strip("+ ") for index, line in enumerate(lines) if line.startswith("xc"))
     assert nets == {"+ PLUS MINUS": columns * rows, "+ VSS VSS": 2 * (columns + rows) + 4}
     assert models == {"cap_cmim": (columns + 2) * (rows + 2)}
-    assert "w='5u' l='5u'" in netlist(block.module)
+    assert "w='5u' l='5u'" in schematic.netlist(block.module)
 
 
 def test_unit_counts_in_layout(array):
@@ -109,7 +102,7 @@ def test_dummies_on_all_four_sides(array):
 def test_ports(array):
     block, _, _ = array
     assert block.ports == ["PLUS", "MINUS", "VSS"]
-    assert [port.name for port in block.module.ports.values()] == block.ports
+    assert schematic.port_names(block.module) == block.ports
     assert {pin.name: pin.layer for pin in block.canvas.pins} == {"PLUS": "topmetal1", "MINUS": "metal5", "VSS": "metal1"}
     ring = block.anchors["ring"]
     assert block.anchors["MINUS"][1] == ring[1]
@@ -131,11 +124,11 @@ def test_registered_for_sign_off():
 ])
 def test_refusals(parameters, message):
     with pytest.raises(DrawError, match=message):
-        primitives.cmim_array(kit.new_layout(), **parameters)
+        cmim.cmim_array(kit.new_layout(), **parameters)
 
 
 def test_largest_unit_is_drawn():
-    block = primitives.cmim_array(kit.new_layout(), columns=1, rows=1, width=72.965, length=72.965)
+    block = cmim.cmim_array(kit.new_layout(), columns=1, rows=1, width=72.965, length=72.965)
     assert len(grid(block)[0]) == 9
 
 

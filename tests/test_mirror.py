@@ -1,12 +1,11 @@
-import io
 from collections import Counter
 
-import hdl21 as h
 import klayout.db as db
 import pytest
 
-from mamtri import build, kit, primitives
+from mamtri import build, kit, schematic
 from mamtri.draw import DrawError, layer_boxes
+from mamtri.primitives import centroid, mirror, mos
 
 CELLS = {"lv_mirror_n": ("sg13_lv_nmos", "w='2u' l='1u'", 2, 1), "lv_mirror_p": ("sg13_lv_pmos", "w='4u' l='1u'", 2, 2)}
 CONNECTED = ["gatpoly", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
@@ -14,14 +13,8 @@ LABELLED = ("metal1", "metal2", "metal3")
 
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
-def mirror(request):
+def lv_mirror(request):
     return build.BLOCKS[request.param](kit.new_layout())
-
-
-def netlist(block):
-    stream = io.StringIO()
-    h.netlist(block.module, stream, fmt="spice")
-    return stream.getvalue()
 
 
 def instances(text):
@@ -63,7 +56,7 @@ def devices_by_x(block):
     nets = Nets(block)
     row = []
     for instance in block.cell.each_inst():
-        shape = primitives.fingers(layout, instance.cell)
+        shape = mos.fingers(layout, instance.cell)
         activ = layer_boxes(instance.cell, layout, "activ")[0]
         x = instance.trans.disp.x * kit.DBU
         middle = (activ[1] + activ[3]) / 2
@@ -74,32 +67,32 @@ def devices_by_x(block):
 
 def expected_row(name):
     _, _, fingers, ratio = CELLS[name]
-    return ["D"] + primitives.centroid_order({"R": fingers, "O": fingers * ratio}) + ["D"]
+    return ["D"] + centroid.centroid_order({"R": fingers, "O": fingers * ratio}) + ["D"]
 
 
 # PORTS
-def test_ports_in_order(mirror):
-    assert mirror.ports == ["IN", "OUT", "S", "B"]
-    assert [port.name for port in mirror.module.ports.values()] == mirror.ports
+def test_ports_in_order(lv_mirror):
+    assert lv_mirror.ports == ["IN", "OUT", "S", "B"]
+    assert schematic.port_names(lv_mirror.module) == lv_mirror.ports
 
 
-def test_ports_labelled_on_metal(mirror):
-    pins = {pin.name: pin.layer for pin in mirror.canvas.pins}
+def test_ports_labelled_on_metal(lv_mirror):
+    pins = {pin.name: pin.layer for pin in lv_mirror.canvas.pins}
     assert pins == {"IN": "metal2", "OUT": "metal2", "S": "metal3", "B": "metal1"}
 
 
 # NETLIST
-def test_device_counts_and_sizes(mirror):
-    model, size, fingers, ratio = CELLS[mirror.name]
-    found = instances(netlist(mirror))
+def test_device_counts_and_sizes(lv_mirror):
+    model, size, fingers, ratio = CELLS[lv_mirror.name]
+    found = instances(schematic.netlist(lv_mirror.module))
     assert Counter(entry[2] for entry in found) == {model: fingers * (1 + ratio) + 2}
     assert all(entry[3].lstrip("+ ").startswith(size + " ng='1'") for entry in found)
     drains = Counter(entry[1][0] for entry in found)
     assert drains == {"IN": fingers, "OUT": fingers * ratio, "S": 2}
 
 
-def test_schematic_diode_and_dummies(mirror):
-    for name, nets, _, _ in instances(netlist(mirror)):
+def test_schematic_diode_and_dummies(lv_mirror):
+    for name, nets, _, _ in instances(schematic.netlist(lv_mirror.module)):
         if name.startswith("md"):
             assert nets == ["S", "S", "S", "B"], name
         else:
@@ -107,21 +100,21 @@ def test_schematic_diode_and_dummies(mirror):
 
 
 # LAYOUT
-def test_interleaving_read_from_layout(mirror):
+def test_interleaving_read_from_layout(lv_mirror):
     letters = {"IN": "R", "OUT": "O", "S": "D"}
-    row = devices_by_x(mirror)
-    assert [letters[drain] for _, drain, _, _ in row] == expected_row(mirror.name)
+    row = devices_by_x(lv_mirror)
+    assert [letters[drain] for _, drain, _, _ in row] == expected_row(lv_mirror.name)
 
 
-def test_dummy_at_each_end(mirror):
-    row = devices_by_x(mirror)
+def test_dummy_at_each_end(lv_mirror):
+    row = devices_by_x(lv_mirror)
     for end in (row[0], row[-1]):
         assert end[1:] == ("S", "S", "S")
     assert all(drain != "S" for _, drain, _, _ in row[1:-1])
 
 
-def test_gates_tied_to_reference_drain(mirror):
-    row = devices_by_x(mirror)
+def test_gates_tied_to_reference_drain(lv_mirror):
+    row = devices_by_x(lv_mirror)
     assert [gate for _, _, gate, _ in row[1:-1]] == ["IN"] * (len(row) - 2)
     assert {source for _, _, _, source in row} == {"S"}
 
@@ -147,7 +140,7 @@ def test_nmos_ring_is_a_p_tap():
 @pytest.mark.parametrize("width", [0.15, 0.2, 0.29, 0.3, 2.0])
 def test_gate_pads_keep_metal1_space(width):
     layout = kit.new_layout()
-    block = primitives.lv_mirror(layout, width=width, length=0.13)
+    block = mirror.lv_mirror(layout, width=width, length=0.13)
     metal1 = db.Region(block.cell.begin_shapes_rec(kit.layer(layout, "metal1"))).merged()
     assert metal1.space_check(180).is_empty()  # M1.b, in database units
 
@@ -155,8 +148,8 @@ def test_gate_pads_keep_metal1_space(width):
 # LIMITS
 def test_limits_are_accepted():
     layout = kit.new_layout()
-    primitives.lv_mirror(layout, "smallest", width=0.15, length=0.13, fingers=1, ratio=2)
-    primitives.lv_mirror(layout, "largest", kind="pmos", width=10.0, length=10.0, fingers=1, ratio=2)
+    mirror.lv_mirror(layout, "smallest", width=0.15, length=0.13, fingers=1, ratio=2)
+    mirror.lv_mirror(layout, "largest", kind="pmos", width=10.0, length=10.0, fingers=1, ratio=2)
 
 
 @pytest.mark.parametrize("parameters, message", [
@@ -175,4 +168,4 @@ def test_limits_are_accepted():
 ])
 def test_bad_parameters_are_refused(parameters, message):
     with pytest.raises(DrawError, match=message.replace(".", r"\.")):
-        primitives.lv_mirror(kit.new_layout(), **parameters)
+        mirror.lv_mirror(kit.new_layout(), **parameters)

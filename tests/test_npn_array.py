@@ -1,12 +1,11 @@
-import io
 from collections import Counter
 
-import hdl21 as h
 import klayout.db as db
 import pytest
 
-from mamtri import build, kit, primitives
+from mamtri import build, kit, schematic
 from mamtri.draw import DrawError
+from mamtri.primitives import centroid, npn
 
 PAIR_PORTS = ["C_A", "B_A", "C_B", "B_B", "E", "VSS"]
 SPLIT_PORTS = ["C_A", "B_A", "C_B", "B_B", "E_A", "E_B", "VSS"]
@@ -14,15 +13,9 @@ CONDUCTORS = {"metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29,
 LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 
 
-def netlist(block):
-    stream = io.StringIO()
-    h.netlist(block.module, stream, fmt="spice")
-    return stream.getvalue()
-
-
 def instances(block):
     """(name, nets, model) of every instance, in netlist order."""
-    lines = netlist(block).splitlines()
+    lines = schematic.netlist(block.module).splitlines()
     return [(line, lines[index + 1].lstrip("+ ").strip(), lines[index + 2].lstrip("+ ").strip())
             for index, line in enumerate(lines) if line.startswith("x")]
 
@@ -59,7 +52,7 @@ def terminals(block, tmp_path):
 
 @pytest.fixture(scope="module")
 def pair():
-    return primitives.npn_pair(kit.new_layout())
+    return npn.npn_pair(kit.new_layout())
 
 
 @pytest.fixture(scope="module")
@@ -70,21 +63,21 @@ def split():
 # PORTS
 def test_pair_ports_in_order(pair):
     assert pair.ports == PAIR_PORTS
-    assert [port.name for port in pair.module.ports.values()] == PAIR_PORTS
+    assert schematic.port_names(pair.module) == PAIR_PORTS
     assert [pin.name for pin in pair.canvas.pins] == PAIR_PORTS
 
 
 def test_split_ports_in_order(split):
     assert split.ports == SPLIT_PORTS
-    assert [port.name for port in split.module.ports.values()] == SPLIT_PORTS
+    assert schematic.port_names(split.module) == SPLIT_PORTS
     assert [pin.name for pin in split.canvas.pins] == SPLIT_PORTS
     assert set(SPLIT_PORTS[:-1]) | {"ring", "inner"} == set(split.anchors)
 
 
 def test_one_letter_keeps_quad_ports():
-    block = primitives.npn_array(kit.new_layout(), order="AAAAAA", common_emitter=False)
+    block = npn.npn_array(kit.new_layout(), order="AAAAAA", common_emitter=False)
     assert block.ports == ["C", "B", "E", "VSS"]
-    assert primitives.npn_quad(kit.new_layout()).ports == ["C", "B", "E", "VSS"]
+    assert npn.npn_quad(kit.new_layout()).ports == ["C", "B", "E", "VSS"]
 
 
 # DEVICES
@@ -92,7 +85,7 @@ def test_device_counts(pair, split):
     for block in (pair, split):
         models = Counter(model for _, _, model in instances(block))
         assert models == {"npn13G2": 6}, block.name
-    assert Counter(model for _, _, model in instances(primitives.npn_pair(kit.new_layout(), units=4))) == {"npn13G2": 10}
+    assert Counter(model for _, _, model in instances(npn.npn_pair(kit.new_layout(), units=4))) == {"npn13G2": 10}
 
 
 def test_dummies_at_both_ends_tied_low(pair, split):
@@ -110,7 +103,7 @@ def test_split_emitters_apart(split):
 # ROW READ BACK FROM THE GDS
 @pytest.mark.parametrize("order, common", [("ABBA", True), ("ABBA", False), ("ABCCBA", False), ("ABBAABBA", False)])
 def test_row_read_back(order, common, tmp_path):
-    block = primitives.npn_array(kit.new_layout(), order=order, common_emitter=common)
+    block = npn.npn_array(kit.new_layout(), order=order, common_emitter=common)
     row = terminals(block, tmp_path)
     assert [nets for _, *nets in (row[0], row[-1])] == [["VSS", "VSS", "VSS"]] * 2
     live = row[1:-1]
@@ -133,45 +126,45 @@ def test_netlist_order_matches_row(pair, tmp_path):
 
 
 def test_pair_of_four_units_is_common_centroid():
-    order = "".join(primitives.centroid_order({"A": 4, "B": 4}))
-    block = primitives.npn_pair(kit.new_layout(), units=4)
+    order = "".join(centroid.centroid_order({"A": 4, "B": 4}))
+    block = npn.npn_pair(kit.new_layout(), units=4)
     collectors = [nets.split()[0] for _, nets, _ in instances(block)][1:-1]
     assert "".join(collector[-1] for collector in collectors) == order
-    assert not primitives.off_centre(order)
+    assert not centroid.off_centre(order)
 
 
 # REFUSALS
 @pytest.mark.parametrize("order, named", [("AABB", "A, B"), ("ABAB", "A, B"), ("AAB", "A, B"), ("ABCBCA", "B, C")])
 def test_off_centre_order_is_refused(order, named):
     with pytest.raises(DrawError, match=f"{order}'.*centroid of {named}"):
-        primitives.npn_array(kit.new_layout(), order=order)
+        npn.npn_array(kit.new_layout(), order=order)
 
 
 @pytest.mark.parametrize("order", ["", None, ["A", "A"]])
 def test_empty_order_is_refused(order):
     with pytest.raises(DrawError, match="order"):
-        primitives.npn_array(kit.new_layout(), order=order)
+        npn.npn_array(kit.new_layout(), order=order)
 
 
 @pytest.mark.parametrize("order, letter", [("@@", "@"), ("[[", r"\["), ("abba", "a"), ("A A", "' '")])
 def test_letter_outside_a_to_z_is_refused(order, letter):
     with pytest.raises(DrawError, match=f"{letter}.*A to Z"):
-        primitives.npn_array(kit.new_layout(), order=order)
+        npn.npn_array(kit.new_layout(), order=order)
 
 
 def test_common_emitter_must_be_bool():
     with pytest.raises(DrawError, match="common_emitter"):
-        primitives.npn_array(kit.new_layout(), order="ABBA", common_emitter="no")
+        npn.npn_array(kit.new_layout(), order="ABBA", common_emitter="no")
 
 
 @pytest.mark.parametrize("units", [0, 1, 3, -2, 2.0, True])
 def test_bad_pair_units_are_refused(units):
     with pytest.raises(DrawError, match=f"units {units!r}"):
-        primitives.npn_pair(kit.new_layout(), units=units)
+        npn.npn_pair(kit.new_layout(), units=units)
 
 
 @pytest.mark.parametrize("counts", [{"A": 2}, {"A": 2, "B": 2}, {"A": 4, "B": 2, "C": 1}, {"A": 6, "B": 4, "C": 2}])
 def test_centroid_order_rows_are_centred(counts):
-    order = primitives.centroid_order(counts)
-    assert not primitives.off_centre(order)
-    primitives.npn_array(kit.new_layout(), order="".join(order))
+    order = centroid.centroid_order(counts)
+    assert not centroid.off_centre(order)
+    npn.npn_array(kit.new_layout(), order="".join(order))

@@ -1,6 +1,6 @@
 import pytest
 
-from mamtri import raw
+from mamtri.measure import raw
 
 # Written by ngspice-45 for a nested divider (op, dc and ac in one write), with fewer digits
 THREE_PLOTS = """Title: nested test

@@ -1,8 +1,10 @@
 import klayout.db as db
 import pytest
 
-from mamtri import kit, primitives, rules
+from mamtri import kit
 from mamtri.draw import Canvas, DrawError
+from mamtri.measure import rules
+from mamtri.primitives import rings, rppd
 
 
 def holes_around(block, kind):
@@ -17,7 +19,7 @@ def holes_around(block, kind):
 
 
 def test_guard_ring_cell_has_closed_rings_of_both_kinds():
-    block = primitives.guard_rings(kit.new_layout())
+    block = rings.guard_rings(kit.new_layout())
     assert block.ports == ["D", "G", "S", "VNW", "VSS"]
     layout, cell = block.canvas.layout, block.cell
     pmos = db.Region(cell.begin_shapes_rec(kit.layer(layout, "activ"))) & db.Region(cell.begin_shapes_rec(kit.layer(layout, "psd")))
@@ -36,7 +38,7 @@ def test_guard_ring_cell_has_closed_rings_of_both_kinds():
 @pytest.mark.parametrize("clearance", [0.5, (1.2, 0.4)])
 def test_guard_ring_clearance_per_axis(clearance):
     canvas = Canvas.new(kit.new_layout(), "ring")
-    outer, inner = primitives.guard_ring(canvas, [(0.0, 0.0, 2.0, 1.0), (3.0, 2.0, 4.0, 5.0)], clearance=clearance)
+    outer, inner = rings.guard_ring(canvas, [(0.0, 0.0, 2.0, 1.0), (3.0, 2.0, 4.0, 5.0)], clearance=clearance)
     dx, dy = clearance if isinstance(clearance, tuple) else (clearance, clearance)
     assert inner == (-dx, -dy, round(4.0 + dx, 3), round(5.0 + dy, 3))
     assert outer == (round(inner[0] - 0.4, 3), round(inner[1] - 0.4, 3), round(inner[2] + 0.4, 3), round(inner[3] + 0.4, 3))
@@ -45,24 +47,24 @@ def test_guard_ring_clearance_per_axis(clearance):
 def test_guard_ring_refuses_bad_input():
     canvas = Canvas.new(kit.new_layout(), "ring")
     with pytest.raises(DrawError, match="kind 'x'"):
-        primitives.guard_ring(canvas, [(0.0, 0.0, 1.0, 1.0)], kind="x")
+        rings.guard_ring(canvas, [(0.0, 0.0, 1.0, 1.0)], kind="x")
     with pytest.raises(DrawError, match="no boxes"):
-        primitives.guard_ring(canvas, [])
+        rings.guard_ring(canvas, [])
 
 
 def test_dummy_edge_continues_the_pitch():
     layout = kit.new_layout()
     canvas = Canvas.new(layout, "edge")
     device = kit.pcell(layout, "rppd", w="2u", l="11.6u")
-    assert primitives.dummy_edge(canvas, device, (3.0, 1.0), 3.0, 3) == [(3.0, 1.0), (6.0, 1.0), (9.0, 1.0)]
-    assert primitives.dummy_edge(canvas, device, (0.0, 20.0), -14.0, 2, axis="y") == [(0.0, 20.0), (0.0, 6.0)]
+    assert rings.dummy_edge(canvas, device, (3.0, 1.0), 3.0, 3) == [(3.0, 1.0), (6.0, 1.0), (9.0, 1.0)]
+    assert rings.dummy_edge(canvas, device, (0.0, 20.0), -14.0, 2, axis="y") == [(0.0, 20.0), (0.0, 6.0)]
     with pytest.raises(DrawError, match="0 devices"):
-        primitives.dummy_edge(canvas, device, (0.0, 0.0), 3.0, 0)
+        rings.dummy_edge(canvas, device, (0.0, 0.0), 3.0, 0)
 
 
 def test_dummy_edge_cell_is_all_dummies_in_a_closed_ring(tmp_path):
     layout = kit.new_layout()
-    block = primitives.rppd_dummy_edge(layout)
+    block = rppd.rppd_dummy_edge(layout)
     path = tmp_path / "dummy_edge.gds"
     layout.write(str(path))
     report = rules.check(str(path))

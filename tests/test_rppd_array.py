@@ -1,13 +1,12 @@
-import io
 import re
 from collections import Counter
 
-import hdl21 as h
 import klayout.db as db
 import pytest
 
-from mamtri import build, kit, primitives
+from mamtri import build, kit, schematic
 from mamtri.draw import DrawError
+from mamtri.primitives import centroid, rppd
 
 SHAPES = [(2, 4), (3, 2), (1, 3), (2, 6)]  # resistors, segments
 CONDUCTORS = [("metal1", (8, 0)), ("via1", (19, 0)), ("metal2", (10, 0)), ("via2", (29, 0)), ("metal3", (30, 0))]
@@ -24,7 +23,7 @@ class Drawn:
         self.layout = db.Layout()
         self.layout.read(str(path))
         self.cell = self.layout.top_cell()
-        self.netlist = netlist(block.module)
+        self.netlist = schematic.netlist(block.module)
         self.extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
         self.layers = {name: self.extraction.make_layer(self.layout.layer(*number), name) for name, number in CONDUCTORS}
         for name, _ in CONDUCTORS:
@@ -69,12 +68,6 @@ class Drawn:
         return walked
 
 
-def netlist(module):
-    stream = io.StringIO()
-    h.netlist(module, stream, fmt="spice")
-    return stream.getvalue()
-
-
 def instances(text):
     """Name, nets and model of every device in a one-module netlist."""
     lines = text.splitlines()
@@ -96,21 +89,21 @@ def schematic_chain(devices, plus, minus):
 def terminals(resistors):
     if resistors == 1:
         return [("PLUS", "MINUS")]
-    return [(f"PLUS_{letter}", f"MINUS_{letter}") for letter in primitives.LETTERS[:resistors]]
+    return [(f"PLUS_{letter}", f"MINUS_{letter}") for letter in rppd.LETTERS[:resistors]]
 
 
 @pytest.fixture(scope="module", params=SHAPES, ids=lambda shape: f"{shape[0]}x{shape[1]}")
 def drawn(request, tmp_path_factory):
     resistors, segments = request.param
-    block = primitives.rppd_array(kit.new_layout(), resistors=resistors, segments=segments)
+    block = rppd.rppd_array(kit.new_layout(), resistors=resistors, segments=segments)
     return Drawn(block, tmp_path_factory.mktemp("rppd") / "rppd_array.gds"), resistors, segments
 
 
 def test_ports_in_order():
-    block = primitives.rppd_array(kit.new_layout())
+    block = rppd.rppd_array(kit.new_layout())
     assert block.ports == ["PLUS_A", "MINUS_A", "PLUS_B", "MINUS_B", "VSS"]
-    assert [port.name for port in block.module.ports.values()] == block.ports
-    single = primitives.rppd_array(kit.new_layout(), resistors=1, segments=3)
+    assert schematic.port_names(block.module) == block.ports
+    single = rppd.rppd_array(kit.new_layout(), resistors=1, segments=3)
     assert single.ports == ["PLUS", "MINUS", "VSS"]
 
 
@@ -162,7 +155,7 @@ def test_netlist_order_is_row_order(drawn):
     live = [name for name, nets, _ in instances(drawing.netlist) if nets != ["VSS", "VSS", "VSS"]]
     x = [(body[0] + body[2]) / 2 for body in drawing.bodies[1:-1]]
     middle = (x[0] + x[-1]) / 2
-    for letter in primitives.LETTERS[:resistors]:
+    for letter in rppd.LETTERS[:resistors]:
         tag = "r" if resistors == 1 else f"r_{letter.lower()}"
         mine = [x[index] for index, name in enumerate(live) if re.fullmatch(rf"{tag}\d+", name)]
         assert len(mine) == segments
@@ -175,8 +168,8 @@ def test_dummy_at_each_end(drawn):
     assert ring is not None
     for body in (drawing.bodies[0], drawing.bodies[-1]):
         assert drawing.heads(body) == (ring, ring)
-        outline = db.Box(round((body[0] - 0.2) / kit.DBU), round((body[1] - primitives.RPPD_HEAD) / kit.DBU),
-                         round((body[2] + 0.2) / kit.DBU), round((body[3] + primitives.RPPD_HEAD) / kit.DBU))
+        outline = db.Box(round((body[0] - 0.2) / kit.DBU), round((body[1] - rppd.RPPD_HEAD) / kit.DBU),
+                         round((body[2] + 0.2) / kit.DBU), round((body[3] + rppd.RPPD_HEAD) / kit.DBU))
         metal = db.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(8, 0))) & db.Region(outline)
         for polygon in metal.merged().each():
             point = polygon.bbox().center()
@@ -197,9 +190,9 @@ def test_ring_is_closed_p_tap(drawn):
 
 
 def test_terminal_under_a_track_leaves_on_a_stub(tmp_path):
-    order = primitives.centroid_order({"A": 3, "B": 2})
+    order = centroid.centroid_order({"A": 3, "B": 2})
     assert order == ["A", "B", "A", "B", "A"]
-    block = primitives.rppd_row(kit.new_layout(), "rppd_row", order, 2.0, 11.6, True)
+    block = rppd.rppd_row(kit.new_layout(), "rppd_row", order, 2.0, 11.6, True)
     drawing = Drawn(block, tmp_path / "rppd_row.gds")
     assert [len(drawing.chain(plus, minus)) for plus, minus in terminals(2)] == [3, 2]
     track = db.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(30, 0)))
@@ -217,16 +210,16 @@ def test_terminal_under_a_track_leaves_on_a_stub(tmp_path):
 ])
 def test_bad_parameters_refused(parameters, message):
     with pytest.raises(DrawError, match=message):
-        primitives.rppd_array(kit.new_layout(), **parameters)
+        rppd.rppd_array(kit.new_layout(), **parameters)
 
 
 def test_largest_array_drawn():
-    block = primitives.rppd_array(kit.new_layout(), resistors=26, segments=2)
+    block = rppd.rppd_array(kit.new_layout(), resistors=26, segments=2)
     assert len(block.ports) == 53
 
 
 def test_rppd_resistor_keeps_its_netlist():
-    text = netlist(primitives.rppd_resistor(kit.new_layout()).module)
+    text = schematic.netlist(rppd.rppd_resistor(kit.new_layout()).module)
     names = [name for name, _, _ in instances(text)]
     assert names == [f"r{index}" for index in range(10)] + ["rd0", "rd11"]
     assert ".SUBCKT rppd_resistor\n+ PLUS MINUS VSS" in text

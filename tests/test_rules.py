@@ -1,8 +1,11 @@
 import pytest
 
-from mamtri import kit, primitives, rules
+from mamtri import kit
 from mamtri.draw import TAP_WIDTH, Canvas
-from mamtri.primitives import NPN_PITCH_X, NPN_RING, guard_ring
+from mamtri.measure import rules
+from mamtri.primitives import mos, npn, rppd
+from mamtri.primitives.npn import NPN_PITCH_X, NPN_RING
+from mamtri.primitives.rings import guard_ring
 
 ROW_PITCH = 7.0  # two npn rows close enough to form one group
 
@@ -76,7 +79,7 @@ def test_devices_placed_in_reverse_order_read_the_same(tmp_path):
 
 
 def test_built_arrays_pass(tmp_path):
-    for generator in (primitives.npn_quad, primitives.rppd_resistor):
+    for generator in (npn.npn_quad, rppd.rppd_resistor):
         layout = kit.new_layout()
         block = generator(layout)
         path = tmp_path / f"{block.name}.gds"
@@ -147,7 +150,7 @@ def test_only_the_bad_one_of_two_arrays_is_reported(tmp_path, order):
 # INPUTS
 def test_layout_with_no_arrays_says_so(tmp_path, capsys):
     layout = kit.new_layout()
-    primitives.switch_triple(layout)
+    mos.switch_triple(layout)
     path = tmp_path / "switch_triple.gds"
     layout.write(str(path))
     assert rules.check(str(path)).groups == []
@@ -176,7 +179,7 @@ def test_garbled_and_missing_files_are_refused(tmp_path, capsys):
 def test_violation_outranks_nothing_to_check_in_exit_status(tmp_path):
     bad = written(tmp_path, lambda l, c: npn_group(l, c, ["AAAD"]), "bad")
     layout = kit.new_layout()
-    primitives.switch_triple(layout)
+    mos.switch_triple(layout)
     empty = tmp_path / "switch_triple.gds"
     layout.write(str(empty))
     assert rules.main([bad, str(empty)]) == 1

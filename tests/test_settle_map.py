@@ -1,6 +1,6 @@
 import pytest
 
-from mamtri import settle_map, sweep
+from mamtri.studies import settle_map, sweep
 
 AT = ["--at", "skew=-25p,0,25p", "--at", "edge=50p,100p", "--at", "vsw_fixed=1.75"]
 CORNERS = ["tt", "ss_hot"]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mamtri import raw, settling
+from mamtri.measure import raw, settling
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -311,7 +311,7 @@ def test_command_line_prints_the_figures(tmp_path):
     write_raw(tmp_path / "settle.data", bench(taus=1.0e-9 / math.log(100)))
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     environment.pop("SIGNOFF_DIR", None)
-    result = subprocess.run([sys.executable, "-m", "mamtri.settling", "--folder", str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "mamtri.measure.settling", "--folder", str(tmp_path)],
                             capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))

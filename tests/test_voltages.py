@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mamtri import raw, voltages
+from mamtri.measure import raw, voltages
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -307,11 +307,11 @@ def test_netlist_faults_fail(tmp_path, capsys, body, cells, message):
 def test_post_script_reads_signoff_dir(tmp_path):
     folder = bench(tmp_path / "tt", MOS_AT_TOP, plots=[op({"d": 1.7, "g": 0.0, "s": 0.0, "b": 0.0})])
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, "-m", "mamtri.voltages"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "mamtri.measure.voltages"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[:2] == ["lv_vmax = 1.7", "lv_over = 3"]
     (folder / "run.raw").unlink()
-    done = subprocess.run([sys.executable, "-m", "mamtri.voltages"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "mamtri.measure.voltages"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
     assert "no raw file" in done.stderr
 

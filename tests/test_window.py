@@ -1,6 +1,6 @@
 import pytest
 
-from mamtri import window
+from mamtri.studies import window
 
 AT = ["--at", "vcas_shift=-25m,0,25m"]
 CORNERS = ("tt", "ss_hot")

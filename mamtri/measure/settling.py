@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mamtri import raw
+from mamtri.measure import raw
 
 BAND = 0.01  # of the unit current
 FINAL_WINDOW = 0.5e-9  # the settled value is the mean over the last part of each state
@@ -154,7 +154,7 @@ def measure(plot):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mamtri.settling")
+    parser = argparse.ArgumentParser(prog="python -m mamtri.measure.settling")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--file", default="settle.data")
     arguments = parser.parse_args(argv)

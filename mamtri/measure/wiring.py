@@ -50,7 +50,7 @@ def wiring_capacitance(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mamtri.extracted")
+    parser = argparse.ArgumentParser(prog="python -m mamtri.measure.wiring")
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+")
     arguments = parser.parse_args(argv)
@@ -60,7 +60,7 @@ def main(argv=None):
         if missing:
             raise ExtractedError(f"no capacitance on {', '.join(missing)} in {arguments.netlist}")
     except ExtractedError as error:
-        print(f"mamtri.extracted: {error}", file=sys.stderr)
+        print(f"mamtri.measure.wiring: {error}", file=sys.stderr)
         return 1
     for name in arguments.nets:
         print(f"{name}_wiring_ff = {total[name]:.3f}")

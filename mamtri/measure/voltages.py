@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mamtri import raw
+from mamtri.measure import raw
 
 MOS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
 OTHER_KIT = {
@@ -261,7 +261,7 @@ def check(folder, limit_lv, limit_hv):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mamtri.voltages")
+    parser = argparse.ArgumentParser(prog="python -m mamtri.measure.voltages")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--limit-lv", type=float, default=1.65)
     parser.add_argument("--limit-hv", type=float, default=3.3)
@@ -271,10 +271,10 @@ def main(argv=None):
             raise CheckError("no folder: give --folder or set SIGNOFF_DIR")
         lines, notes = check(arguments.folder, arguments.limit_lv, arguments.limit_hv)
     except CheckError as error:
-        print(f"mamtri.voltages: {error}", file=sys.stderr)
+        print(f"mamtri.measure.voltages: {error}", file=sys.stderr)
         return 2
     for note in notes:
-        print(f"mamtri.voltages: note: {note}", file=sys.stderr)
+        print(f"mamtri.measure.voltages: note: {note}", file=sys.stderr)
     print("\n".join(lines))
     return 0
 

@@ -238,7 +238,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m mamtri.rules", description="Edge dummies and closed guard rings of npn13G2 groups and rppd arrays, read from GDS.")
+    parser = argparse.ArgumentParser(prog="python -m mamtri.measure.rules", description="Edge dummies and closed guard rings of npn13G2 groups and rppd arrays, read from GDS.")
     parser.add_argument("layouts", nargs="+")
     arguments = parser.parse_args(argv)
     status, tally = 0, {"PASS": 0, "FAIL": 0, "NONE": 0, "ERROR": 0}

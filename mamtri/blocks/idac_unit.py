@@ -1,6 +1,8 @@
-from mamtri import kit, primitives, schematic
-from mamtri.draw import TAP_WIDTH, Canvas, DrawError, snap
-from mamtri.primitives import Block, moved, on_grid
+from mamtri import kit, schematic
+from mamtri.draw import TAP_WIDTH, Block, Canvas, DrawError, moved, on_grid, snap
+from mamtri.primitives.mos import CONTROLS, OUTPUTS, UPPER, cascode_triple, switch_triple
+from mamtri.primitives.npn import npn_quad
+from mamtri.primitives.rppd import rppd_resistor
 
 UNIT_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
 
@@ -42,10 +44,10 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     canvas = Canvas.new(layout, name)
 
     # BLOCKS
-    quad = primitives.npn_quad(layout, f"{name}_npn_quad", labels=False)
-    resistor = primitives.rppd_resistor(layout, f"{name}_rppd", segments=segments, labels=False)
-    switches = primitives.switch_triple(layout, f"{name}_switches", width=switch_width, labels=False)
-    cascodes = primitives.cascode_triple(layout, f"{name}_cascodes", width=cascode_width, source_strip=switches.anchors["upper_strip"], labels=False)
+    quad = npn_quad(layout, f"{name}_npn_quad", labels=False)
+    resistor = rppd_resistor(layout, f"{name}_rppd", segments=segments, labels=False)
+    switches = switch_triple(layout, f"{name}_switches", width=switch_width, labels=False)
+    cascodes = cascode_triple(layout, f"{name}_cascodes", width=cascode_width, source_strip=switches.anchors["upper_strip"], labels=False)
 
     # FLOORPLAN
     # Neighbouring quads share one side of their rings. The resistor hangs below the lowest quad with
@@ -110,10 +112,10 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
 
     # PORTS
     anchors = {}
-    for port in primitives.OUTPUTS:
+    for port in OUTPUTS:
         output = moved(cascodes.anchors[port], sx, cy)
         anchors[port] = (output[0], round(output[3] - 0.4, 3), output[2], output[3])
-    for port in primitives.CONTROLS:
+    for port in CONTROLS:
         control = moved(switches.anchors[port], sx, sy)
         anchors[port] = (control[0], control[1], control[2], round(control[1] + 0.4, 3))
     anchors["VB"] = (base[0], max(base[1], round(base[3] - 0.6, 3)), base[2], base[3])
@@ -124,7 +126,7 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
         canvas.label(port, "metal1" if port == "VSS" else "metal2", anchors[port])
 
     # SWITCH-TO-CASCODE NODES
-    for upper in primitives.UPPER:
+    for upper in UPPER:
         below, above = moved(switches.anchors[upper], sx, sy), moved(cascodes.anchors[upper], sx, cy)
         anchors[upper.lower()] = (below[0], below[1], below[2], above[3])
     return Block(name, module, canvas, UNIT_PORTS, anchors)

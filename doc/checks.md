@@ -1,11 +1,11 @@
 # Device voltage check
 
-Every sg13_lv and sg13_hv MOS device of a bench must stay within the maximum voltage that the SG13G2 Process Specification (Rev. 1.2) gives for it, on every pair of its terminals, at every point of every simulation and at every corner. We check this after each ngspice run of a bench with `python -m mamtri.voltages`, which signoff runs as a post script of the bench:
+Every sg13_lv and sg13_hv MOS device of a bench must stay within the maximum voltage that the SG13G2 Process Specification (Rev. 1.2) gives for it, on every pair of its terminals, at every point of every simulation and at every corner. We check this after each ngspice run of a bench with `python -m mamtri.measure.voltages`, which signoff runs as a post script of the bench:
 
     [[bench]]
     name = "states"
     deck = "benches/idac_unit/states.sp"
-    post = "PYTHONPATH=. .venv/bin/python -m mamtri.voltages"
+    post = "PYTHONPATH=. .venv/bin/python -m mamtri.measure.voltages"
 
 The figures it prints are judged by signoff against spec rows, like any figure of the deck. In signoff/idac_unit.toml the states bench (every operating point, IREF off and the power-up ramp) and the settle bench (its six edges on a 10 ps grid) run the check, and the own rows lv_voltage and lv_voltage_edges hold lv_vmax to 1.65 V at every corner.
 
@@ -31,7 +31,7 @@ Other files named by .include or .lib lines are not read, so a subcircuit define
 
 The hierarchy is walked down from the top-level instances. An X line whose subcircuit is sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos is a device with terminals d g s b, named as ngspice names it (xdut.x0). Other kit devices (npn13g2, rppd, cap_cmim and the rest of the kit's subcircuits) are leaves and are not judged. A net inside instance xdut is the vector v(xdut.NET), a port net takes the name of the outer node, and node 0 (or gnd) is ground at 0 V without a vector. Nodes inside the kit's own subcircuits, such as v(n.xdut.x0.nsg13_lv_pmos#gp), are not read.
 
-Operating point, dc sweep and transient plots are judged at every point. AC, noise, transfer function and other small-signal plots hold phasors or densities rather than terminal voltages, so they are skipped with a note on stderr. mamtri/raw.py reads the raw files and reads complex values as complex.
+Operating point, dc sweep and transient plots are judged at every point. AC, noise, transfer function and other small-signal plots hold phasors or densities rather than terminal voltages, so they are skipped with a note on stderr. mamtri/measure/raw.py reads the raw files and reads complex values as complex.
 
 ## Results
 

@@ -1,27 +1,27 @@
 # Primitives
 
-Every block of Mamtri is built from a small set of primitives in mamtri/primitives.py. Each primitive is a Python generator that returns its Hdl21 module and its layout (the kit's SG13_dev PCells placed with klayout.db, with our own wiring), so schematic and layout come from one source. Each one is also a cell of its own in signoff/idac_unit.toml, so that DRC, LVS and extraction judge it alone before a block uses it.
+Every block of Mamtri is built from a small set of primitives in mamtri/primitives/, one module per device family. Each primitive is a Python generator that returns its schematic module (Hdl21, or the plain path of mamtri.schematic) and its layout (the kit's SG13_dev PCells placed with klayout.db, with our own wiring), so schematic and layout come from one source. Each one is also a cell of its own in signoff/idac_unit.toml, so that DRC, LVS and extraction judge it alone before a block uses it.
 
 ## Cells
 
 | Cell | Generator | Ports | Devices | Size (um) |
 |---|---|---|---|---|
-| npn_quad | npn_quad | C B E VSS | 4 npn13G2 of one device, 2 dummies | 41.70 x 11.10 |
-| npn_pair | npn_pair(units=2) | C_A B_A C_B B_B E VSS | 2 x 2 npn13G2 in A B B A, common emitter, 2 dummies | 41.70 x 13.10 |
-| npn_array_split | npn_array(order="ABBA", common_emitter=False) | C_A B_A C_B B_B E_A E_B VSS | as npn_pair, one emitter bus a device | 41.70 x 13.10 |
-| rppd_resistor | rppd_resistor(segments=10) | PLUS MINUS VSS | 10 rppd segments in series, 2 dummies | 38.40 x 15.60 |
-| rppd_array | rppd_array(resistors=2, segments=4) | PLUS_A MINUS_A PLUS_B MINUS_B VSS | 2 x 4 segments in A B A B B A B A, 2 dummies | 32.40 x 18.00 |
-| rppd_array_three | rppd_array(resistors=3, segments=2) | PLUS_A MINUS_A ... PLUS_C MINUS_C VSS | 3 x 2 segments in A B C C B A, 2 dummies | 26.40 x 17.20 |
-| lv_mirror_n | lv_mirror(kind="nmos", w 2, l 1, fingers 2, ratio 1) | IN OUT S B | 6 sg13_lv_nmos in D R O O R D | 13.13 x 6.48 |
-| lv_mirror_p | lv_mirror(kind="pmos", w 4, l 1, fingers 2, ratio 2) | IN OUT S B | 8 sg13_lv_pmos in D O R O O R O D | 18.13 x 9.08 |
-| cmim_array | cmim_array(columns=2, rows=2, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 12 dummies around them | 34.28 x 34.28 |
-| cmim_array_wide | cmim_array(columns=4, rows=1, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 14 dummies around them | 49.08 x 26.88 |
-| switch_triple | switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N | 3 sg13_lv_pmos, each in its own n-well on its UPP, UPN or UPZ | 10.30 x 5.53 |
-| cascode_triple | cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.80 x 5.00 |
-| guard_ring | guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
-| dummy_edge | rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
+| npn_quad | npn.npn_quad | C B E VSS | 4 npn13G2 of one device, 2 dummies | 41.70 x 11.10 |
+| npn_pair | npn.npn_pair(units=2) | C_A B_A C_B B_B E VSS | 2 x 2 npn13G2 in A B B A, common emitter, 2 dummies | 41.70 x 13.10 |
+| npn_array_split | npn.npn_array(order="ABBA", common_emitter=False) | C_A B_A C_B B_B E_A E_B VSS | as npn_pair, one emitter bus a device | 41.70 x 13.10 |
+| rppd_resistor | rppd.rppd_resistor(segments=10) | PLUS MINUS VSS | 10 rppd segments in series, 2 dummies | 38.40 x 15.60 |
+| rppd_array | rppd.rppd_array(resistors=2, segments=4) | PLUS_A MINUS_A PLUS_B MINUS_B VSS | 2 x 4 segments in A B A B B A B A, 2 dummies | 32.40 x 18.00 |
+| rppd_array_three | rppd.rppd_array(resistors=3, segments=2) | PLUS_A MINUS_A ... PLUS_C MINUS_C VSS | 3 x 2 segments in A B C C B A, 2 dummies | 26.40 x 17.20 |
+| lv_mirror_n | mirror.lv_mirror(kind="nmos", w 2, l 1, fingers 2, ratio 1) | IN OUT S B | 6 sg13_lv_nmos in D R O O R D | 13.13 x 6.48 |
+| lv_mirror_p | mirror.lv_mirror(kind="pmos", w 4, l 1, fingers 2, ratio 2) | IN OUT S B | 8 sg13_lv_pmos in D O R O O R O D | 18.13 x 9.08 |
+| cmim_array | cmim.cmim_array(columns=2, rows=2, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 12 dummies around them | 34.28 x 34.28 |
+| cmim_array_wide | cmim.cmim_array(columns=4, rows=1, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 14 dummies around them | 49.08 x 26.88 |
+| switch_triple | mos.switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N | 3 sg13_lv_pmos, each in its own n-well on its UPP, UPN or UPZ | 10.30 x 5.53 |
+| cascode_triple | mos.cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.80 x 5.00 |
+| guard_ring | rings.guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
+| dummy_edge | rppd.rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
 
-The sizes are those that `python -m mamtri.build` prints. In the order columns D is a dummy, R a reference finger and O an output finger.
+The generators are named by their module in mamtri/primitives/, and the sizes are those that `make` prints (`python -m mamtri.build`). In the order columns D is a dummy, R a reference finger and O an output finger.
 
 ## Common-centroid rows
 
@@ -61,7 +61,7 @@ guard_ring draws a closed p-tap or n-tap ring around any set of boxes at a clear
 
 ## Layout rule check
 
-`python -m mamtri.rules GDS ...` reads layouts only and checks that every group of npn13G2 devices and every rppd array has a dummy on each edge and a closed p-tap guard ring. `make test` runs it on every layout in build/gds.
+`python -m mamtri.measure.rules GDS ...` reads layouts only and checks that every group of npn13G2 devices and every rppd array has a dummy on each edge and a closed p-tap guard ring. `make test` runs it on every layout in build/gds.
 
 | Term | Meaning in the check |
 |---|---|

@@ -62,7 +62,7 @@ Any other value raises a DrawError that names the parameter. Below 0.5 um the sw
 
 ## Figures
 
-Area, device count and total wiring capacitance come from the sign-off run `signoff run signoff/idac_unit.toml` of this issue, the wiring capacitance of single nets from `make wiring` (mamtri.extracted on the netlist of `signoff extract`), and the operating point from `make study-unit-op` on the extracted cell.
+Area, device count and total wiring capacitance come from the sign-off run `signoff run signoff/idac_unit.toml` of this issue, the wiring capacitance of single nets from `make wiring` (mamtri.measure.wiring on the netlist of `signoff extract`), and the operating point from `make study-unit-op` on the extracted cell.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -116,10 +116,10 @@ The benches in benches/idac_unit/ are plain ngspice decks that `signoff run sign
 The figures follow the Verification section of the plan:
 - i_zero_pct is the larger of the DC value (the larger current into OUTP or OUTN with the cell in 0) and the transient value (the mean current into the output that was left, from 1.2 ns to 62.5 ns after the edge, for both edges), as a share of the +1 current.
 - vce_max is the largest VCE of the cell's and the replica's npn13G2 over every operating point and the whole ramp.
-- t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. The settled value is the mean over the last 0.5 ns before any control moves again. mamtri.settling measures it from the waveform after each run and also counts a step of more than the band between two points as unsettled, so ringing never reads as settled.
+- t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. The settled value is the mean over the last 0.5 ns before any control moves again. mamtri.measure.settling measures it from the waveform after each run and also counts a step of more than the band between two points as unsettled, so ringing never reads as settled.
 - q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges (from 0.5 ns before the edge to Tsub after it, against an ideal step) as a share of I Tsub.
 - sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
-- lv_vmax comes from mamtri.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3).
+- lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3).
 
 ### Bench bias
 
@@ -218,7 +218,7 @@ No skew of the sweep meets 1.2 ns at ss_hot with 250 ps edges. The higher VSW ra
 A gap is never good. With 50 ps edges a gap of 25 ps to 100 ps takes 1.16 ns to 1.48 ns at tt and 1.47 ns to 2.06 ns at ss_hot, because the npn pulls the collector down while both paths are off. The driver must therefore guarantee an overlap at every corner, and not only a small skew.
 
 Notes on the map:
-- A first run of the map read every gap longer than the edge as unsettled for the whole state. The settling measure then took the settled value from the moment when both controls rested off. mamtri.settling now takes a state's rest only where one control is low, with tests for both a gap and an overlap longer than the edge.
+- A first run of the map read every gap longer than the edge as unsettled for the whole state. The settling measure then took the settled value from the moment when both controls rested off. mamtri.measure.settling now takes a state's rest only where one control is low, with tests for both a gap and an overlap longer than the edge.
 - The grid step of 25 ps is coarse against these windows, and several windows are a single grid point. A finer sweep around the best overlap is needed before the driver's timing limits are written.
 - Some points settle in under 0.2 ns (ss_hot and ff_hot near the best overlap), where the switching transient happens to stay inside the 1% band. These points are narrow and are not a design target.
 - The controls are ideal ramps between VSS and VSW. The driven row of the specification takes the extracted switch drivers in their place once they are built.
