@@ -175,7 +175,8 @@ def plain_build(tmp_path_factory):
 
 def test_plain_path_taken_with_hdl21_hidden(plain_build):
     _, printed = plain_build
-    assert printed.splitlines()[0].startswith("mamtri.build: netlists by the plain path, hdl21 and ihp-hdl21 cannot be imported")
+    paths = [line for line in printed.splitlines() if line.startswith("mamtri.build: netlists by")]
+    assert len(paths) == 1 and paths[0].startswith("mamtri.build: netlists by the plain path, hdl21 and ihp-hdl21 cannot be imported")
 
 
 @pytest.mark.parametrize("name", sorted(build.BLOCKS))
