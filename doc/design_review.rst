@@ -213,7 +213,7 @@ One reviewer with the requirements and the plan read the move of the switch well
      - On Python 3.13 alone hdl21 7.0 does not install, so a test that builds both ways cannot run
      - minor
      - Hdl21 netlists committed as generated files; the plain path compared with them on every machine
-     - tests/test_netlists.py: the committed netlists in tests/cases/netlists (``make netlists``) equal Hdl21's output wherever requirements.txt installs it, and every block built with hdl21 hidden from the import path matches them device by device. ``make`` and ``make test`` pass with PYTHON_BASE=/usr/bin/python3
+     - tests/test_netlists.py: the committed netlists in tests/cases/netlists (``make netlists``) equal Hdl21's output wherever requirements.txt installs it, and every block built with hdl21 hidden from the import path matches them device by device. ``.ci/run`` with PYTHON_BASE=/usr/bin/python3 (Python 3.13, plain path) passed on a clean clone of the commit that brought the plain path, with the same GDS and the same netlist bodies as the Hdl21 build
 
 Fifth review
 ------------
