@@ -4,7 +4,7 @@ from functools import partial
 
 import klayout.db as db
 
-from mamtri import kit, schematic
+from mamtri import dem, kit, schematic
 from mamtri.blocks import idac_unit
 from mamtri.primitives import cmim, mirror, mos, npn, rings, rppd
 
@@ -66,8 +66,7 @@ def write_references(folder):
     for name, generator in BLOCKS.items():
         block = generator(kit.new_layout())
         path = os.path.join(folder, f"{name}.spice")
-        with open(path, "w") as stream:
-            stream.write(reference_header(name) + schematic.netlist(block.module))
+        dem.write_atomic(path, reference_header(name) + schematic.netlist(block.module))
         print(f"mamtri.build: wrote {path}")
 
 

@@ -1,4 +1,5 @@
 import io
+import math
 from dataclasses import dataclass, field
 from decimal import Decimal
 
@@ -40,7 +41,7 @@ def number(value):
     """A parameter value as Hdl21 writes it: the shortest decimal, without exponent or trailing zeros."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise SchematicError(f"parameter value {value!r} is not a number")
-    if value != value or value in (float("inf"), float("-inf")):
+    if not math.isfinite(value):
         raise SchematicError(f"parameter value {value!r} is not finite")
     return format(Decimal(repr(value)).normalize(), "f")
 
@@ -66,7 +67,6 @@ class Instance:
 class Module:
     name: str
     ports: list
-    nets: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
 
@@ -113,7 +113,7 @@ def module(name, ports):
         for port in ports:
             result.add(h.Inout(name=port))
         return result
-    return Module(name, list(ports), list(ports))
+    return Module(name, list(ports))
 
 
 def port_names(module):
@@ -129,8 +129,6 @@ def signal(module, name):
         if existing is not None:
             return existing
         return module.add(h.Signal(name=name))
-    if name not in module.nets:
-        module.nets.append(name)
     return name
 
 
