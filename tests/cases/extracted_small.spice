@@ -1,4 +1,4 @@
-* Written for tests/test_extracted.py: a flat subcircuit in the form that signoff extract writes.
+* Written for tests/test_wiring.py: a flat subcircuit in the form that signoff extract writes.
 .subckt small A B VSS
 X0 A__n1 B VSS VSS sg13_lv_nmos w=1u l=0.13u
 Rw0 A A__n1 2.5
