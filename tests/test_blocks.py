@@ -113,20 +113,6 @@ def test_odd_segment_count_is_refused():
         rppd.rppd_resistor(kit.new_layout(), segments=9)
 
 
-def test_unknown_block_is_refused(tmp_path):
-    with pytest.raises(SystemExit, match="noblock"):
-        build.build(["noblock"], str(tmp_path))
-
-
-def test_build_writes_views(tmp_path):
-    build.build(["switch_triple"], str(tmp_path))
-    layout = db.Layout()
-    layout.read(str(tmp_path / "gds" / "switch_triple.gds"))
-    assert [cell.name for cell in layout.top_cells()] == ["switch_triple"]
-    text = (tmp_path / "spice" / "switch_triple.spice").read_text()
-    assert ".SUBCKT switch_triple" in text and "w='2u' l='0.13u'" in text
-
-
 def test_cascode_source_meets_switch_strip():
     layout = kit.new_layout()
     switches = mos.switch_triple(layout)

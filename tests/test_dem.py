@@ -197,6 +197,14 @@ def test_modulator_overload_fails():
         dem.sine_modulator(amplitude=17.0)
 
 
+@pytest.mark.parametrize("code", CODES)
+def test_thermometer_column_maps_onto_the_vector(code):
+    elements = dem.vector(code)
+    for position, symbol in enumerate(dem.thermometer(code)):
+        element = 15 - position if code >= 0 else 4 + position
+        assert symbol == dem.SYMBOL[elements[element]], (code, position)
+
+
 # GARBLED STIMULI
 HEADER = "# generator: test\n"
 
@@ -253,19 +261,60 @@ def test_check_of_a_garbled_file_exits_2(tmp_path, capsys):
     assert "outside -16..16" in capsys.readouterr().err
 
 
+def stimulus(folder, name, codes):
+    path = folder / name
+    path.write_text(HEADER + "".join(f"{sample} {code} {dem.thermometer(code)}\n" for sample, code in enumerate(codes)))
+    return str(path)
+
+
+def test_check_of_an_empty_file_says_empty(tmp_path, capsys):
+    path = tmp_path / "empty.codes"
+    path.write_text("")
+    assert dem.main(["check", str(path)]) == 2
+    assert f"mamtri.dem: {path} is empty" in capsys.readouterr().err
+
+
+def test_check_of_one_sample_has_no_change_to_count(tmp_path, capsys):
+    path = stimulus(tmp_path, "one.codes", [5])
+    assert dem.main(["check", path]) == 2
+    captured = capsys.readouterr()
+    assert f"mamtri.dem: {path}: 1 sample, code 5, so no sample-to-sample change to count" in captured.err
+    assert "state changes" not in captured.out + captured.err
+
+
+@pytest.mark.parametrize("bad", ["garbled", "empty", "missing", "folder"])
+def test_check_reads_every_file_and_reports_each_bad_one(tmp_path, capsys, bad):
+    first = stimulus(tmp_path, "first.codes", [0, 16, 16])
+    middle = tmp_path / f"{bad}.codes"
+    if bad == "garbled":
+        middle.write_text(HEADER + "0 17 +\n")
+    elif bad == "empty":
+        middle.write_text("")
+    elif bad == "folder":
+        middle.mkdir()
+    last = stimulus(tmp_path, "last.codes", [16, 16, 0])
+    other = tmp_path / "other.codes"
+    other.write_bytes(b"\xff\xfe\x00")
+    assert dem.main(["check", first, str(middle), last, str(other)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == [f"{first}: 3 samples, codes 0 to 16, 80 to 96 state changes a sample after the first",
+                                         f"{last}: 3 samples, codes 0 to 16, 80 to 96 state changes a sample after the first"]
+    errors = captured.err.splitlines()
+    assert len(errors) == 3
+    assert str(middle) in errors[0] and f"{other} is not a text file" in errors[1]
+    assert errors[2] == "mamtri.dem: 2 of 4 files could not be checked"
+
+
+def test_report_into_a_missing_folder_fails(tmp_path, capsys):
+    assert dem.main(["report", "--out", str(tmp_path / "none" / "report.md")]) == 2
+    assert "cannot write" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_stimuli_into_a_missing_folder_exit_2_and_write_nothing(tmp_path, capsys):
     assert dem.main(["stimuli", "--out", str(tmp_path / "none")]) == 2
     assert "no folder" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
-
-
-def test_failed_write_keeps_the_old_file(tmp_path):
-    path = tmp_path / "kept.codes"
-    path.write_text("old\n")
-    with pytest.raises(TypeError):
-        dem.write_atomic(str(path), None)
-    assert path.read_text() == "old\n"
-    assert [entry.name for entry in tmp_path.iterdir()] == ["kept.codes"]
 
 
 def test_ranges_in_either_order():

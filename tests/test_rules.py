@@ -176,6 +176,17 @@ def test_garbled_and_missing_files_are_refused(tmp_path, capsys):
     assert "2 unreadable" in capsys.readouterr().out
 
 
+def test_folder_and_empty_file_are_named_as_such(tmp_path, capsys):
+    (tmp_path / "folder.gds").mkdir()
+    (tmp_path / "empty.gds").write_bytes(b"")
+    with pytest.raises(rules.RuleError, match="folder.gds is a folder, not a layout file"):
+        rules.check(str(tmp_path / "folder.gds"))
+    with pytest.raises(rules.RuleError, match="empty.gds is empty"):
+        rules.check(str(tmp_path / "empty.gds"))
+    assert rules.main([str(tmp_path / "folder.gds"), str(tmp_path / "empty.gds")]) == 2
+    assert "2 unreadable" in capsys.readouterr().out
+
+
 def test_violation_outranks_nothing_to_check_in_exit_status(tmp_path):
     bad = written(tmp_path, lambda l, c: npn_group(l, c, ["AAAD"]), "bad")
     layout = kit.new_layout()

@@ -58,8 +58,8 @@ def test_missing_values_file_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, says", [
-    ("", "header"),
     ("row;where;value\n", "header"),
+    ("", "is empty"),
     (HEADER + "settle,tt edge=50p skew=0 vsw_fixed=1.75,0.5,ns\n", "4 fields"),
     (HEADER + "settle,tt edge=50p skew=0 vsw_fixed=1.75,fast,ns,layout\n", "not a number"),
     (HEADER + "settle,tt edge=50p skew=zero vsw_fixed=1.75,0.5,ns,layout\n", "not a number"),
@@ -69,6 +69,36 @@ def test_garbled_values_file_fails(tmp_path, capsys, text, says):
     code, report = run(tmp_path, text)
     assert code == 2 and report is None
     assert says in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "1e999"])
+def test_value_that_is_not_finite_fails(tmp_path, capsys, value):
+    code, report = run(tmp_path, full().replace("settle,tt edge=100p skew=0 vsw_fixed=1.75,0.5,", f"settle,tt edge=100p skew=0 vsw_fixed=1.75,{value},"))
+    assert code == 2 and report is None
+    assert f"values.csv:10: value {value!r} is not finite" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content, says", [
+    (b"", "is empty"),
+    (b"row,where,value,unit,netlist\n\xff\xfe\x00", "is not a text file"),
+    (None, "is a folder, not a file"),
+])
+def test_empty_binary_or_folder_values_fail(tmp_path, capsys, content, says):
+    path = tmp_path / "values.csv"
+    if content is None:
+        path.mkdir()
+    else:
+        path.write_bytes(content)
+    code, report = run(tmp_path, None)
+    assert code == 2 and report is None
+    assert f"{path} {says}" in capsys.readouterr().err
+
+
+def test_output_into_a_missing_folder_fails(tmp_path, capsys):
+    (tmp_path / "values.csv").write_text(full())
+    code = settle_map.main([str(tmp_path / "values.csv"), "--corners", "tt,ss_hot", *AT, "--out", str(tmp_path / "none" / "map.md")])
+    assert code == 2
+    assert "cannot write" in capsys.readouterr().err and not (tmp_path / "none").exists()
 
 
 def test_missing_combination_fails(tmp_path, capsys):

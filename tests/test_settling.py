@@ -300,6 +300,42 @@ def test_state_of_one_sample_period_is_measured(tmp_path):
     assert asymmetry == pytest.approx(0.0, abs=1e-3)
 
 
+# NOT FINITE, BINARY AND EMPTY INPUT
+SETTLING_POINT = int(round((START + HOLD + 0.5e-9) / STEP))  # inside the settle window of 0 to +1
+
+
+@pytest.mark.parametrize("name", ["i(vsensep)", "i(vsensen)", "v(swp)", "v(swz)", "v(vsw)", "time"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_value_that_is_not_finite_fails(tmp_path, capsys, name, bad):
+    vectors = bench()
+    vectors[name] = vectors[name].copy()
+    vectors[name][SETTLING_POINT] = bad
+    error = failing(tmp_path, capsys, vectors)
+    assert f"settle.data: plot 'Transient Analysis' vector {name} is {bad} at point {SETTLING_POINT}" in error
+    assert "t_settle" not in error
+
+
+def test_missing_control_names_the_file(tmp_path, capsys):
+    names = [name for name in NAMES if name != "v(swz)"]
+    error = failing(tmp_path, capsys, bench(), names)
+    assert f"{tmp_path / 'settle.data'}: plot 'Transient Analysis' lacks v(swz)" in error
+
+
+@pytest.mark.parametrize("content, says", [
+    (b"", "settle.data is empty"),
+    (bytes(range(256)) * 4, "settle.data is not a text file"),
+    (None, "settle.data is a folder, not a file"),
+])
+def test_empty_binary_or_folder_fails(tmp_path, capsys, content, says):
+    path = tmp_path / "settle.data"
+    if content is None:
+        path.mkdir()
+    else:
+        path.write_bytes(content)
+    assert run_main(tmp_path) == 2
+    assert says in capsys.readouterr().err
+
+
 def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert settling.main([]) == 2

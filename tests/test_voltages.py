@@ -243,6 +243,15 @@ def test_missing_file_fails(tmp_path, capsys, missing, message):
     assert message in error
 
 
+@pytest.mark.parametrize("option", ["--limit-lv", "--limit-hv"])
+@pytest.mark.parametrize("value", ["nan", "inf", "0", "-1.65"])
+def test_limit_that_is_not_a_positive_finite_voltage_fails(tmp_path, capsys, option, value):
+    folder = bench(tmp_path, MOS_AT_TOP, plots=[op({"d": 1.7, "g": 0.0, "s": 0.0, "b": 0.0})])
+    code, figures, _, error = check(capsys, folder, option, value)
+    assert code == 2 and not figures
+    assert f"{option} {float(value)} is not a positive finite voltage" in error
+
+
 def test_missing_folder_fails(tmp_path, capsys, monkeypatch):
     code, _, _, error = check(capsys, tmp_path / "none")
     assert code == 2 and "does not exist" in error
@@ -261,9 +270,10 @@ LAST_VALUE = "\t0.000000000000000e+00\n\n"
         (lambda text: text.replace("No. Variables: 4", "No. Variables: 5"), "variable 4 of 5 expected"),
         (lambda text: text.replace("Plotname: Operating Point\n", ""), "lacks Plotname"),
         (lambda text: text[: text.rindex(LAST_VALUE)], "end inside point 0"),
-        (lambda text: text[: text.rindex(LAST_VALUE)] + "\tnan\n", "not finite in v(b)"),
+        (lambda text: text[: text.rindex(LAST_VALUE)] + "\tnan\n", "run.raw: plot 'Operating Point' vector v(b) is nan at point 0"),
+        (lambda text: text[: text.rindex(LAST_VALUE)] + "\t-inf\n", "run.raw: plot 'Operating Point' vector v(b) is -inf at point 0"),
     ],
-    ids=["bad number", "variable count", "no plot name", "truncated", "nan"],
+    ids=["bad number", "variable count", "no plot name", "truncated", "nan", "minus infinity"],
 )
 def test_garbled_raw_file_fails(tmp_path, capsys, garble, message):
     folder = bench(tmp_path, MOS_AT_TOP, plots=[op({"d": 1.0, "g": 0.0, "s": 0.0, "b": 0.0})])
@@ -273,6 +283,40 @@ def test_garbled_raw_file_fails(tmp_path, capsys, garble, message):
     code, figures, _, error = check(capsys, folder)
     assert code == 2 and not figures
     assert message in error
+
+
+def test_value_that_is_not_finite_names_the_point(tmp_path, capsys):
+    plots = [("DC transfer characteristic", {"v(v-sweep)": [0.0, 1.0, 2.0], "v(d)": [0.0, 1.0, float("inf")], "v(g)": [0.0] * 3, "v(s)": [0.0] * 3, "v(b)": [0.0] * 3})]
+    folder = bench(tmp_path, MOS_AT_TOP, plots=plots)
+    code, figures, _, error = check(capsys, folder)
+    assert code == 2 and not figures
+    assert "run.raw: plot 'DC transfer characteristic' vector v(d) is inf at point 2 (v(v-sweep) = 2)" in error
+
+
+def test_sweep_value_that_is_not_finite_fails(tmp_path, capsys):
+    plots = [("DC transfer characteristic", {"v(v-sweep)": [0.0, float("nan")], "v(d)": [0.0, 1.0], "v(g)": [0.0] * 2, "v(s)": [0.0] * 2, "v(b)": [0.0] * 2})]
+    folder = bench(tmp_path, MOS_AT_TOP, plots=plots)
+    code, figures, _, error = check(capsys, folder)
+    assert code == 2 and not figures
+    assert "vector v(v-sweep) is nan at point 1" in error
+
+
+@pytest.mark.parametrize("name", ["run.sp", "cells.spice", "run.raw"])
+@pytest.mark.parametrize("content, says", [
+    (b"", "is empty"),
+    (b"* title\n\x00\x01\x02\xff\xfe", "is not a text file"),
+    (None, "is a folder, not a file"),
+])
+def test_empty_binary_or_folder_input_fails(tmp_path, capsys, name, content, says):
+    folder = bench(tmp_path, MOS_AT_TOP, plots=[op({"d": 1.0, "g": 0.0, "s": 0.0, "b": 0.0})])
+    (folder / name).unlink()
+    if content is None:
+        (folder / name).mkdir()
+    else:
+        (folder / name).write_bytes(content)
+    code, figures, _, error = check(capsys, folder)
+    assert code == 2 and not figures
+    assert f"{folder / name} {says}" in error
 
 
 def test_net_without_vector_fails(tmp_path, capsys):

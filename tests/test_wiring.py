@@ -47,5 +47,28 @@ def test_no_subcircuit_or_no_capacitor_fails(tmp_path):
 def test_command_reports_and_refuses_unknown_net(capsys):
     assert wiring.main([CASE, "A", "B"]) == 0
     assert capsys.readouterr().out.splitlines() == ["A_wiring_ff = 2.250", "B_wiring_ff = 1.250"]
-    assert wiring.main([CASE, "A", "C"]) == 1
+    assert wiring.main([CASE, "A", "C"]) == 2
     assert "no capacitance on C" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content, says", [
+    (b"", "is empty"),
+    (bytes(range(256)), "is not a text file"),
+    (None, "is a folder, not a file"),
+])
+def test_empty_binary_or_folder_netlist_exits_2(tmp_path, capsys, content, says):
+    path = tmp_path / "cell.spice"
+    if content is None:
+        path.mkdir()
+    else:
+        path.write_bytes(content)
+    assert wiring.main([str(path), "A"]) == 2
+    assert f"{path} {says}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "1e999"])
+def test_capacitance_that_is_not_finite_fails(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(open(CASE).read().replace("250a", text))
+    with pytest.raises(wiring.ExtractedError, match=f"cell.spice:[0-9]+: capacitance '{text}' is not"):
+        wiring.wiring_capacitance(str(path))
