@@ -9,7 +9,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views test pytest rules signoff clean extract wiring stimuli netlists study-settle-map study-window FORCE
+.PHONY: all venv views test pytest rules signoff clean extract wiring stimuli netlists probes study-settle-map study-window FORCE
 
 all: views
 
@@ -60,6 +60,11 @@ netlists: venv
 stimuli: venv
 	$(RUN) -m mamtri.dem stimuli --out tests/cases
 	$(RUN) -m mamtri.dem report --out doc/dem_load_steps.md
+
+# BAD-INPUT PROBES
+# The table in doc/checks.md; tests/test_probes.py fails when it drifts from what the probes give.
+probes: venv
+	$(RUN) tests/probes.py --out doc/checks.md
 
 # STUDIES
 # The studies run on the cell that signoff extracts; pipefail keeps a failed ngspice run failed behind tee.

@@ -1,10 +1,11 @@
 import argparse
 import os
+import sys
 from functools import partial
 
 import klayout.db as db
 
-from mamtri import dem, kit, schematic
+from mamtri import files, kit, schematic
 from mamtri.blocks import idac_unit
 from mamtri.primitives import cmim, mirror, mos, npn, rings, rppd
 
@@ -27,6 +28,10 @@ BLOCKS = {
 }
 
 
+class BuildError(RuntimeError):
+    pass
+
+
 def write_gds(block, path):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -35,18 +40,36 @@ def write_gds(block, path):
     block.canvas.layout.write(path, options)
 
 
+def folder_for_writing(folder, option, subfolders=()):
+    """Every folder that will be written to, checked before anything is."""
+    if os.path.exists(folder) and not os.path.isdir(folder):
+        raise BuildError(f"{option} {folder} is a file, not a folder")
+    for sub in subfolders:
+        path = os.path.join(folder, sub)
+        if os.path.exists(path) and not os.path.isdir(path):
+            raise BuildError(f"{path} is a file, not a folder")
+
+
+def unknown(names):
+    strangers = [name for name in names if name not in BLOCKS]
+    if strangers:
+        raise BuildError(f"unknown block {strangers[0]!r}; blocks are {', '.join(BLOCKS)}")
+
+
 def build(names, folder):
+    """Every block's GDS and netlist, renamed into place together once all of them are written."""
+    unknown(names)
+    folder_for_writing(folder, "--out", ("gds", "spice"))
+    kit.pdk_root()
     print(f"mamtri.build: netlists by the {schematic.PATH} path, {schematic.REASON}")
     for sub in ("gds", "spice"):
         os.makedirs(os.path.join(folder, sub), exist_ok=True)
-    for name in names:
-        if name not in BLOCKS:
-            raise SystemExit(f"mamtri.build: unknown block {name!r}; blocks are {', '.join(BLOCKS)}")
-        layout = kit.new_layout()
-        block = BLOCKS[name](layout)
-        write_gds(block, os.path.join(folder, "gds", f"{name}.gds"))
-        schematic.write_spice(block.module, os.path.join(folder, "spice", f"{name}.spice"))
-        print(f"mamtri.build: {name} {block.box[2] - block.box[0]:.2f} x {block.box[3] - block.box[1]:.2f} um")
+    with files.Staged() as staged:
+        for name in dict.fromkeys(names):
+            block = BLOCKS[name](kit.new_layout())
+            staged.by(os.path.join(folder, "gds", f"{name}.gds"), lambda path, block=block: write_gds(block, path))
+            staged.text(os.path.join(folder, "spice", f"{name}.spice"), schematic.netlist(block.module))
+            print(f"mamtri.build: {name} {block.box[2] - block.box[0]:.2f} x {block.box[3] - block.box[1]:.2f} um")
 
 
 # REFERENCE NETLISTS
@@ -61,13 +84,16 @@ def reference_header(name):
 
 def write_references(folder):
     if schematic.PATH != "hdl21":
-        raise SystemExit(f"mamtri.build: the reference netlists are Hdl21's own, and {schematic.REASON}")
+        raise BuildError(f"the reference netlists are Hdl21's own, and {schematic.REASON}")
+    folder_for_writing(folder, "--reference")
+    kit.pdk_root()
     os.makedirs(folder, exist_ok=True)
-    for name, generator in BLOCKS.items():
-        block = generator(kit.new_layout())
-        path = os.path.join(folder, f"{name}.spice")
-        dem.write_atomic(path, reference_header(name) + schematic.netlist(block.module))
-        print(f"mamtri.build: wrote {path}")
+    with files.Staged() as staged:
+        for name, generator in BLOCKS.items():
+            block = generator(kit.new_layout())
+            path = os.path.join(folder, f"{name}.spice")
+            staged.text(path, reference_header(name) + schematic.netlist(block.module))
+            print(f"mamtri.build: wrote {path}")
 
 
 def main(argv=None):
@@ -76,11 +102,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--reference", metavar="FOLDER", help="write the Hdl21 netlist of every block into FOLDER, and nothing else")
     arguments = parser.parse_args(argv)
-    if arguments.reference:
-        write_references(arguments.reference)
-    else:
-        build(arguments.blocks, arguments.out)
+    try:
+        if arguments.reference:
+            write_references(arguments.reference)
+        else:
+            build(arguments.blocks, arguments.out)
+    except (BuildError, files.FileError, kit.KitError) as error:
+        print(f"mamtri.build: {error}", file=sys.stderr)
+        return 2
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -4,8 +4,9 @@ import os
 import random
 import re
 import sys
-import tempfile
 from collections import Counter
+
+from mamtri import files
 
 SIGNAL_CELLS = 16
 DUMMY_CELLS = 4
@@ -195,12 +196,9 @@ def stimulus_text(name):
 def read_stimulus(path):
     """Codes of a stimulus file; a missing, empty or garbled file raises StimulusError."""
     try:
-        with open(path, encoding="ascii") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise StimulusError(f"cannot read {path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise StimulusError(f"{path} is not a text file: {error.reason} at byte {error.start}") from error
+        text = files.read_text(path)
+    except files.FileError as error:
+        raise StimulusError(str(error)) from error
 
     codes = []
     named = False
@@ -229,20 +227,6 @@ def read_stimulus(path):
     if not codes:
         raise StimulusError(f"{path} holds no samples")
     return codes
-
-
-def write_atomic(path, text):
-    """Write through a temporary file, so a failed run leaves the old file whole."""
-    folder = os.path.dirname(path) or "."
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".dem-")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 # LOAD-STEP REPORT
@@ -296,28 +280,47 @@ def main(argv=None):
     write.add_argument("--out", default="tests/cases")
     report = commands.add_parser("report", help="write the load-step report")
     report.add_argument("--out", default="doc/dem_load_steps.md")
-    check = commands.add_parser("check", help="read stimulus files and count their state changes")
-    check.add_argument("files", nargs="+")
+    counting = commands.add_parser("check", help="read stimulus files and count their state changes")
+    counting.add_argument("files", nargs="+")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "stimuli":
-            if not os.path.isdir(arguments.out):
+            if not os.path.exists(arguments.out):
                 raise DemError(f"no folder {arguments.out}")
+            if not os.path.isdir(arguments.out):
+                raise DemError(f"--out {arguments.out} is a file, not a folder")
             for name in STIMULI:
-                write_atomic(os.path.join(arguments.out, name + SUFFIX), stimulus_text(name))
+                files.write_atomic(os.path.join(arguments.out, name + SUFFIX), stimulus_text(name))
                 print(f"mamtri.dem: wrote {os.path.join(arguments.out, name + SUFFIX)}")
         elif arguments.command == "report":
-            write_atomic(arguments.out, load_step_report())
+            files.write_atomic(arguments.out, load_step_report())
             print(f"mamtri.dem: wrote {arguments.out}")
         else:
-            for path in arguments.files:
-                codes = read_stimulus(path)
-                counts = sample_changes(codes)[1:] or [0]
-                print(f"{path}: {len(codes)} samples, codes {min(codes)} to {max(codes)}, "
-                      f"{min(counts)} to {max(counts)} state changes a sample after the first")
-    except (DemError, OSError) as error:
+            return check(arguments.files)
+    except (DemError, files.FileError) as error:
         print(f"mamtri.dem: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def check(paths):
+    """State changes a sample of every file; each bad file is reported and the others are still checked."""
+    bad = 0
+    for path in paths:
+        try:
+            codes = read_stimulus(path)
+            if len(codes) < 2:
+                raise StimulusError(f"{path}: 1 sample, code {codes[0]}, so no sample-to-sample change to count")
+        except DemError as error:
+            print(f"mamtri.dem: {error}", file=sys.stderr)
+            bad += 1
+            continue
+        counts = sample_changes(codes)[1:]
+        print(f"{path}: {len(codes)} samples, codes {min(codes)} to {max(codes)}, "
+              f"{min(counts)} to {max(counts)} state changes a sample after the first")
+    if bad:
+        print(f"mamtri.dem: {bad} of {len(paths)} files could not be checked", file=sys.stderr)
         return 2
     return 0
 

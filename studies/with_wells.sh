@@ -17,18 +17,28 @@ for folder in "$out"/spec/"$bench"/*/; do
     corner=$(basename "$folder")
     sed -i "s|^\.ends idac_unit|xwellp upp VSS ddnwpsub $well\nxwelln upn VSS ddnwpsub $well\nxwellz upz VSS ddnwpsub $well\n.ends idac_unit|" "$folder/cells.spice"
     grep -c "^xwell" "$folder/cells.spice" | grep -qx 3
-    (cd "$folder" && SPICE_USERINIT_DIR="$(cd ../../../spice && pwd)" PDK=ihp-sg13g2 ngspice -b run.sp > run_well.log 2>&1)
-    if grep -q -i -E "^error|aborted" "$folder/run_well.log"; then
+    if ! (cd "$folder" && SPICE_USERINIT_DIR="$(cd ../../../spice && pwd)" PDK=ihp-sg13g2 ngspice -b run.sp > run_well.log 2>&1) \
+        || grep -q -i -E "^error|aborted" "$folder/run_well.log"; then
         echo "$corner: ngspice failed, see $folder/run_well.log"
         status=1
         continue
     fi
-    printf '%s: ' "$corner"
+    # A failed measure or a run without figures fails the study; a pipe alone would hide both.
     if [ "$bench" = settle ]; then
-        SIGNOFF_DIR="$folder" PYTHONPATH=. .venv/bin/python -m mamtri.measure.settling | grep -E "^(t_settle_ns|q_asym_pct)" | tr '\n' ' '
+        if ! figures=$(SIGNOFF_DIR="$folder" PYTHONPATH=. .venv/bin/python -m mamtri.measure.settling); then
+            echo "$corner: mamtri.measure.settling failed"
+            status=1
+            continue
+        fi
+        figures=$(printf '%s\n' "$figures" | grep -E "^(t_settle_ns|q_asym_pct) = " || true)
     else
-        grep -E "^[a-z_]+ = " "$folder/run_well.log" | tr '\n' ' '
+        figures=$(grep -E "^[a-z_]+ = " "$folder/run_well.log" || true)
     fi
-    echo
+    if [ -z "$figures" ] || printf '%s\n' "$figures" | grep -q -i -E "= *[-+]?(nan|inf)"; then
+        echo "$corner: no finite figures, see $folder/run_well.log"
+        status=1
+        continue
+    fi
+    echo "$corner: $(printf '%s\n' "$figures" | tr '\n' ' ')"
 done
 exit $status

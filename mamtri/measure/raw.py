@@ -1,6 +1,9 @@
+import math
 import re
 from dataclasses import dataclass, field
 from functools import cached_property
+
+from mamtri import files
 
 NUMBER = re.compile(r"^[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)$", re.IGNORECASE)
 HEADERS = {"title", "date", "command", "plotname", "flags", "no. variables", "no. points", "option", "options"}
@@ -19,6 +22,7 @@ class Plot:
     names: list  # as written, ngspice writes them in lower case
     types: list
     values: list = field(default_factory=list)  # one list of points per variable
+    source: str = "<raw>"
 
     @property
     def complex(self):
@@ -36,6 +40,16 @@ class Plot:
             return self.values[self.index[name.lower()]]
         except KeyError:
             raise KeyError(f"no vector {name} in plot {self.name!r}") from None
+
+    def finite(self, name):
+        """A vector whose every value is finite; a nan or inf raises RawError naming the file, plot, vector and point."""
+        values = self.vector(name)
+        for point, value in enumerate(values):
+            if not math.isfinite(abs(value)):
+                scale = self.values[0][point]
+                at = f" ({self.names[0]} = {scale:.6g})" if self.points > 1 and self.index[name.lower()] and math.isfinite(abs(scale)) else ""
+                raise RawError(f"{self.source}: plot {self.name!r} vector {name} is {value} at point {point}{at}")
+        return values
 
     @cached_property
     def index(self):
@@ -156,7 +170,7 @@ class Reader:
         points = count(fields["no. points"], "No. Points", self.source)
         if variables == 0:
             raise RawError(f"{self.source}: plot {fields['plotname']!r} has no variables")
-        plot = Plot(title=fields["title"], name=fields["plotname"], flags=kinds[0], names=[], types=[])
+        plot = Plot(title=fields["title"], name=fields["plotname"], flags=kinds[0], names=[], types=[], source=self.source)
 
         # VARIABLES
         seen = set()
@@ -217,10 +231,7 @@ def parse(text, source="<raw>"):
 
 def read(path):
     try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise RawError(f"cannot read {path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise RawError(f"{path} is not an ASCII raw file ({error.reason})") from error
+        text = files.read_text(path)
+    except files.FileError as error:
+        raise RawError(str(error)) from error
     return parse(text, str(path))

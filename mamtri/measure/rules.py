@@ -68,8 +68,12 @@ def where(box, layout):
 
 # READING
 def read(path):
+    if os.path.isdir(path):
+        raise RuleError(f"{path} is a folder, not a layout file")
     if not os.path.isfile(path):
         raise RuleError(f"{path}: no such file")
+    if os.path.getsize(path) == 0:
+        raise RuleError(f"{path} is empty")
     layout = db.Layout()
     try:
         layout.read(path)

@@ -78,13 +78,20 @@ def state_at(controls, index, level):
 def measure(plot):
     missing = [name for name in ["time", *CONTROLS, *OUTPUTS.values(), "v(vsw)"] if name not in plot]
     if missing:
-        raise SettleError(f"plot {plot.name!r} lacks {', '.join(missing)}")
-    time = np.asarray(plot.vector("time"), dtype=float)
+        raise SettleError(f"{plot.source}: plot {plot.name!r} lacks {', '.join(missing)}")
+    if plot.complex:
+        raise SettleError(f"{plot.source}: plot {plot.name!r} holds complex values")
+
+    def read(name):
+        return np.asarray(plot.finite(name), dtype=float)
+
+    time = read("time")
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise SettleError("time is not rising")
-    controls = {name: np.asarray(plot.vector(name), dtype=float) for name in CONTROLS}
-    currents = {output: np.asarray(plot.vector(name), dtype=float) for output, name in OUTPUTS.items()}
-    level = 0.5 * float(np.median(plot.vector("v(vsw)")))
+    controls = {name: read(name) for name in CONTROLS}
+    currents = {output: read(name) for output, name in OUTPUTS.items()}
+    rail = read("v(vsw)")
+    level = 0.5 * float(np.median(rail))
     if level <= 0:
         raise SettleError("VSW is not positive")
 
@@ -98,7 +105,6 @@ def measure(plot):
     # A state rests while every control is at a rail and exactly one is low. It ends where the next
     # change starts to move any control, so the settled value and the settling search never see the
     # next edge. An overlap (two low) or a gap (none low) that holds still is no rest of a state.
-    rail = np.asarray(plot.vector("v(vsw)"), dtype=float)
     lows = [np.abs(wave) < QUIET * rail for wave in controls.values()]
     highs = [np.abs(wave - rail) < QUIET * rail for wave in controls.values()]
     quiet = np.all([low | high for low, high in zip(lows, highs)], axis=0) & (np.sum(lows, axis=0) == 1)
@@ -159,7 +165,7 @@ def main(argv=None):
     parser.add_argument("--file", default="settle.data")
     arguments = parser.parse_args(argv)
     if not arguments.folder:
-        print("settling: no folder (give --folder or set SIGNOFF_DIR)", file=sys.stderr)
+        print("mamtri.measure.settling: no folder (give --folder or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     path = Path(arguments.folder) / arguments.file
     try:
@@ -167,8 +173,12 @@ def main(argv=None):
         if len(plots) != 1:
             raise SettleError(f"{path}: {len(plots)} transient plots, expected one")
         edges, unit, charges, asymmetry = measure(plots[0])
-    except (OSError, raw.RawError, SettleError) as error:
-        print(f"settling: {error}", file=sys.stderr)
+    except raw.RawError as error:
+        print(f"mamtri.measure.settling: {error}", file=sys.stderr)
+        return 2
+    except SettleError as error:
+        text = str(error)
+        print(f"mamtri.measure.settling: {text if text.startswith(str(path)) else f'{path}: {text}'}", file=sys.stderr)
         return 2
 
     worst = max(edges, key=lambda edge: max(edge.settle.values()))
@@ -181,7 +191,7 @@ def main(argv=None):
         print(f"q_asym_pct = {asymmetry:.6g}")
         print(f"charge 0 to +1 {charges['+1'] * 1e15:.4f} fC, 0 to -1 {charges['-1'] * 1e15:.4f} fC")
     else:
-        print("settling: the sequence has no 0 to +1 and 0 to -1 pair, so no charge asymmetry", file=sys.stderr)
+        print("mamtri.measure.settling: the sequence has no 0 to +1 and 0 to -1 pair, so no charge asymmetry", file=sys.stderr)
         return 2
     return 0
 

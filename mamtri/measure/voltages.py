@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from mamtri import files
 from mamtri.measure import raw
 
 MOS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
@@ -68,9 +69,9 @@ class Worst:
 def statements(path, title):
     """Logical lines of a SPICE file in lower case, continuations joined and comments dropped."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error.strerror}") from error
+        lines = files.read_text(path).splitlines()
+    except files.FileError as error:
+        raise CheckError(str(error)) from error
     first = 2 if title else 1
     joined = []
     for number, line in enumerate(lines[first - 1:], first):
@@ -184,10 +185,10 @@ def terminal_trace(plot, device, terminal, source):
     name = f"v({net})"
     if name not in plot:
         raise CheckError(f"{source}: plot {plot.name!r} has no vector {name} for terminal {terminal} of {device.name}")
-    trace = plot.vector(name)
-    if not all(math.isfinite(volts) for volts in trace):
-        raise CheckError(f"{source}: plot {plot.name!r} has a value that is not finite in {name}")
-    return trace
+    try:
+        return plot.finite(name)
+    except raw.RawError as error:
+        raise CheckError(str(error)) from error
 
 
 def judge(devices, sources):
@@ -203,6 +204,11 @@ def judge(devices, sources):
             if plot.points == 0:
                 raise CheckError(f"{source}: plot {plot.name!r} has no points")
             judged += 1
+            if plot.points > 1:
+                try:
+                    plot.finite(plot.names[0])
+                except raw.RawError as error:
+                    raise CheckError(str(error)) from error
             for device in devices:
                 traces = {terminal: terminal_trace(plot, device, terminal, source) for terminal in TERMINALS}
                 for pair in PAIRS:
@@ -238,11 +244,13 @@ def summary(worst, flavour, limit):
 
 def check(folder, limit_lv, limit_hv):
     folder = Path(folder)
-    if not folder.is_dir():
+    if not folder.exists():
         raise CheckError(f"folder {folder} does not exist")
+    if not folder.is_dir():
+        raise CheckError(f"{folder} is a file, not a folder")
     deck, cells = folder / "run.sp", folder / "cells.spice"
     for path in (deck, cells):
-        if not path.is_file():
+        if not path.exists():
             raise CheckError(f"{path} is missing")
     devices = flatten(*read_netlist(deck, cells))
     if not any(device.flavour == "lv" for device in devices):
@@ -269,6 +277,9 @@ def main(argv=None):
     try:
         if not arguments.folder:
             raise CheckError("no folder: give --folder or set SIGNOFF_DIR")
+        for option, limit in (("--limit-lv", arguments.limit_lv), ("--limit-hv", arguments.limit_hv)):
+            if not 0 < limit < math.inf:
+                raise CheckError(f"{option} {limit} is not a positive finite voltage")
         lines, notes = check(arguments.folder, arguments.limit_lv, arguments.limit_hv)
     except CheckError as error:
         print(f"mamtri.measure.voltages: {error}", file=sys.stderr)

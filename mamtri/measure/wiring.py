@@ -1,6 +1,9 @@
 import argparse
+import math
 import re
 import sys
+
+from mamtri import files
 
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
@@ -10,11 +13,14 @@ class ExtractedError(ValueError):
     pass
 
 
-def value(text):
+def value(text, where):
     match = NUMBER.match(text.lower())
     if match is None:
-        raise ExtractedError(f"capacitance {text!r} is not a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+        raise ExtractedError(f"{where}: capacitance {text!r} is not a number")
+    farads = float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    if not math.isfinite(farads):
+        raise ExtractedError(f"{where}: capacitance {text!r} is not finite")
+    return farads
 
 
 def net(node):
@@ -25,10 +31,9 @@ def net(node):
 def wiring_capacitance(path):
     """Total wiring capacitance (fF) on each net of a flat extracted subcircuit, to every other net."""
     try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise ExtractedError(f"cannot read {path}: {error.strerror}") from error
+        lines = files.read_text(path).splitlines()
+    except files.FileError as error:
+        raise ExtractedError(str(error)) from error
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ExtractedError(f"{path} holds no .subckt")
     total = {}
@@ -38,7 +43,7 @@ def wiring_capacitance(path):
         fields = line.split()
         if len(fields) != 4:
             raise ExtractedError(f"{path}:{number}: capacitor line not understood: {line!r}")
-        farads = value(fields[3])
+        farads = value(fields[3], f"{path}:{number}")
         first, second = net(fields[1]), net(fields[2])
         if first == second:
             continue
@@ -61,7 +66,7 @@ def main(argv=None):
             raise ExtractedError(f"no capacitance on {', '.join(missing)} in {arguments.netlist}")
     except ExtractedError as error:
         print(f"mamtri.measure.wiring: {error}", file=sys.stderr)
-        return 1
+        return 2
     for name in arguments.nets:
         print(f"{name}_wiring_ff = {total[name]:.3f}")
     return 0

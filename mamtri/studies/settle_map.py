@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from mamtri import dem
+from mamtri import files
 from mamtri.studies import sweep
 
 COMMAND = "make study-settle-map"
@@ -146,8 +146,8 @@ def main(argv=None):
         sweep_at = sweep.parse_at(arguments.at)
         values = collect(arguments.values, corners, sweep_at)
         sweep_at = {axis: sorted(sweep_at[axis]) for axis in AXES}
-        dem.write_atomic(arguments.out, report(values, corners, sweep_at))
-    except (sweep.SweepError, OSError) as error:
+        files.write_atomic(arguments.out, report(values, corners, sweep_at))
+    except (sweep.SweepError, files.FileError) as error:
         print(f"mamtri.studies.settle_map: {error}", file=sys.stderr)
         return 2
     print(f"mamtri.studies.settle_map: wrote {arguments.out}")

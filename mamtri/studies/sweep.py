@@ -1,8 +1,9 @@
 import csv
 import itertools
+import math
 import re
-from pathlib import Path
 
+from mamtri import files
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
@@ -73,13 +74,29 @@ def label(corner, point):
 
 
 # SIGNOFF OUTPUT
+def text(path):
+    try:
+        return files.read_text(path)
+    except files.FileError as error:
+        raise SweepError(str(error)) from error
+
+
+def finite(word, what):
+    try:
+        value = float(word)
+    except ValueError:
+        raise SweepError(f"{what} {word!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SweepError(f"{what} {word!r} is not finite")
+    return value
+
+
 def read_values(path, row):
     """One row's values from a spec/values.csv of signoff sim, by run."""
     try:
-        with open(path, newline="") as stream:
-            table = list(csv.reader(stream))
-    except OSError as error:
-        raise SweepError(f"cannot read {path}: {error.strerror}") from error
+        table = list(csv.reader(text(path).splitlines()))
+    except csv.Error as error:
+        raise SweepError(f"{path}: not a values table ({error})") from None
     if not table or table[0] != VALUES_HEADER:
         raise SweepError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
     found = {}
@@ -91,10 +108,7 @@ def read_values(path, row):
         where = place(fields[1])
         if where in found:
             raise SweepError(f"{path}:{line}: a second value at {fields[1]}")
-        try:
-            found[where] = float(fields[2])
-        except ValueError:
-            raise SweepError(f"{path}:{line}: value {fields[2]!r} is not a number") from None
+        found[where] = finite(fields[2], f"{path}:{line}: value")
     return found
 
 
@@ -102,10 +116,7 @@ def read_printed(path, benches):
     """The figures that signoff sim printed for each run of the given benches, as text, by bench and run.
 
     A run that printed an error in place of its figures maps to that error as a string."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SweepError(f"cannot read {path}: {error.strerror}") from error
+    lines = text(path).splitlines()
     found = {}
     for line_number, line in enumerate(lines, 1):
         bench, _, rest = line.partition(" ")
@@ -139,7 +150,4 @@ def figure(printed, bench, corner, point, name):
         raise SweepError(f"{bench} at {where} printed no {name}")
     if ".." in run[name]:
         raise SweepError(f"{bench} at {where} printed {name} more than once ({run[name]})")
-    try:
-        return float(run[name])
-    except ValueError:
-        raise SweepError(f"{bench} at {where}: {name} = {run[name]!r} is not a number") from None
+    return finite(run[name], f"{bench} at {where}: {name} =")

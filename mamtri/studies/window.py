@@ -2,7 +2,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from mamtri import dem
+from mamtri import files
 from mamtri.studies import sweep
 
 COMMAND = "make study-window"
@@ -87,8 +87,8 @@ def main(argv=None):
     try:
         sweep_at = sweep.parse_at(arguments.at)
         table = collect(arguments.logs, corners, sweep_at)
-        dem.write_atomic(arguments.out, report(table, corners, sorted(sweep_at[AXIS])))
-    except (sweep.SweepError, OSError) as error:
+        files.write_atomic(arguments.out, report(table, corners, sorted(sweep_at[AXIS])))
+    except (sweep.SweepError, files.FileError) as error:
         print(f"mamtri.studies.window: {error}", file=sys.stderr)
         return 2
     print(f"mamtri.studies.window: wrote {arguments.out}")

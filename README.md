@@ -40,6 +40,7 @@ A module is run from the repository's root through the venv, since the interpret
 | mamtri/kit.py | Kit access: PDK_ROOT, layers, the SG13_dev PCells |
 | mamtri/draw.py | Drawing: boxes, cuts, via stacks, taps, rings, port labels, and the Block that every generator returns |
 | mamtri/schematic.py | Kit devices and modules, netlisted by Hdl21 or by the plain path |
+| mamtri/files.py | Reading text inputs (a missing, folder, empty or binary file is refused by name) and writing through temporary files renamed into place |
 | mamtri/build.py | `make` runs `python -m mamtri.build`, which writes build/gds and build/spice for every entry of its BLOCKS table; `make netlists` rewrites tests/cases/netlists |
 | mamtri/dem.py | DEM reference: codes to cell states, state-change counts, stimuli; `make stimuli` rewrites tests/cases/dem_*.codes and doc/dem_load_steps.md |
 | mamtri/primitives/ | One module per device family (doc/primitives.md): centroid (common-centroid order), rings (guard rings, dummy edges), npn (npn13G2 rows, quad, pair), rppd (rppd arrays and the rppd dummy edge), cmim (cap_cmim arrays), mos (switch and cascode triples), mirror (sg13_lv mirrors) |
@@ -49,7 +50,7 @@ A module is run from the repository's root through the venv, since the interpret
 | benches/idac_unit/ | The unit cell's benches for signoff (states, rout, noise, settle, mismatch) and their bench bias |
 | studies/ | ngspice decks run by `make study-unit-op` and `make study-dump-feed` on the extracted cell, and studies/with_wells.sh (`make study-wells-settle`, `make study-wells-states`), a bench rerun with the switch n-well junctions added |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli and reference netlists, tests/fixtures files taken from elsewhere |
-| doc/ | Design notes (unit_cell.md, primitives.md, dem.md), the device voltage check (checks.md), the generated load-step table, settle map and operating window, and the design review |
+| tests/ | pytest tests; tests/faults holds the planted faults, tests/cases the project's own stimuli and reference netlists, tests/fixtures files taken from elsewhere, and tests/probes.py the bad-input probes of every command (`make probes` rewrites their table in doc/checks.md) |
+| doc/ | Design notes (unit_cell.md, primitives.md, dem.md), the device voltage check and the bad-input probes (checks.md), the generated load-step table, settle map and operating window, and the design review |
 
 Every port is labelled in the top cell on its metal layer with datatype 25, with a pin shape on datatype 2.

@@ -22,7 +22,7 @@ In sub-interval j of sample n, cell i takes element (i + d j) mod 20, with d = +
 | `sample_changes(codes)` | The number of changes in each sample, load step included |
 | `read_stimulus(path)` | The codes of a stimulus file |
 
-A code outside -16..+16 or of a type other than int raises DemError. A stimulus file that is missing, not text, without a generator line, without samples, or with a line that is not `sample code thermometer` in order raises StimulusError with its file and line.
+A code outside -16..+16 or of a type other than int raises DemError. A stimulus file that is missing, a folder, empty, not text, without a generator line, without samples, or with a line that is not `sample code thermometer` in order raises StimulusError with its file and line.
 
 ## Invariants
 
@@ -44,6 +44,15 @@ Two load steps were counted by hand in the tests: -16 to -15 after an odd sample
 ## Stimuli
 
 The stimuli are written by `make stimuli` (`python -m mamtri.dem stimuli`) into tests/cases, one sample a line as `sample code thermometer`. The thermometer holds the 16 signal positions (+ or - for each unit of the code, 0 for the rest), and the reader refuses a line whose thermometer does not match its code. Each file names its generator, and a test holds every committed file against its generator's output.
+
+The thermometer column lists the signal positions in the order in which a growing code fills them, starting next to the dummy pattern, so it does not read in the vector's order. Position p of the column (0 for the first character) maps onto the vector as follows:
+
+| Code | Column position p is vector element | Example, code 3 or -3 |
+|---|---|---|
+| 0 and above | 15 - p, counting back from the element before the dummy pattern | +3 reads `+++0000000000000`, and the vector holds 13 zeros, then +1 at elements 13 to 15, then the pattern at 16 to 19 |
+| Below 0 | 4 + p, counting on from the element after the dummy pattern | -3 reads `---0000000000000`, and the vector holds the pattern at 0 to 3, then -1 at elements 4 to 6, then 13 zeros |
+
+tests/test_dem.py holds this mapping for every code and position.
 
 | File | Samples | Contents |
 |---|---|---|

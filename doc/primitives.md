@@ -78,6 +78,6 @@ A group passes when a closed ring holds it, and when the first and last device o
 | PASS | Every group has its ring and edge dummies | 0 |
 | FAIL | Followed by one line for each violation | 1 |
 | NONE | The layout holds no npn13G2 and no rppd, so nothing was checked | 0 |
-| ERROR | A missing, unreadable or empty file, or more than one top cell | 2 |
+| ERROR | A missing, empty or unreadable file, a folder, a layout without a cell or with an empty one, or more than one top cell | 2 |
 
 The check does not look at n-tap rings, at rings around MOS devices or MIM capacitors, or at the metal1 of the ring itself. It does not check that the dummies stand at the array's pitch. A device that carries no TRANS or PolyRes shape is not seen. The planted fault guard_ring_opened (tests/faults/guard_ring_opened.patch) leaves the top side of every ring one grid step short of its right side, and the check must then report "no closed, contacted p-tap ring".
