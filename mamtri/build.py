@@ -83,9 +83,9 @@ def reference_header(name):
 
 
 def write_references(folder):
+    folder_for_writing(folder, "--reference")
     if schematic.PATH != "hdl21":
         raise BuildError(f"the reference netlists are Hdl21's own, and {schematic.REASON}")
-    folder_for_writing(folder, "--reference")
     kit.pdk_root()
     os.makedirs(folder, exist_ok=True)
     with files.Staged() as staged:

@@ -3,7 +3,7 @@ import os
 import klayout.db as db
 import pytest
 
-from mamtri import build, files
+from mamtri import build, files, schematic
 
 BLOCKS = ", ".join(build.BLOCKS)
 
@@ -85,6 +85,15 @@ def test_reference_folder_that_is_a_file_is_refused(tmp_path, capsys):
     out.write_text("a file\n")
     assert build.main(["--reference", str(out)]) == 2
     assert "is a file, not a folder" in capsys.readouterr().err
+
+
+def test_reference_netlists_need_hdl21(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(schematic, "PATH", "plain")
+    monkeypatch.setattr(schematic, "REASON", "hdl21 and ihp-hdl21 cannot be imported (No module named 'hdl21')")
+    out = tmp_path / "netlists"
+    assert build.main(["--reference", str(out)]) == 2
+    assert "mamtri.build: the reference netlists are Hdl21's own, and hdl21 and ihp-hdl21 cannot be imported" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # FAILURE DURING THE WRITES
