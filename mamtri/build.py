@@ -91,9 +91,8 @@ def write_references(folder):
     with files.Staged() as staged:
         for name, generator in BLOCKS.items():
             block = generator(kit.new_layout())
-            path = os.path.join(folder, f"{name}.spice")
-            staged.text(path, reference_header(name) + schematic.netlist(block.module))
-            print(f"mamtri.build: wrote {path}")
+            staged.text(os.path.join(folder, f"{name}.spice"), reference_header(name) + schematic.netlist(block.module))
+    print(f"mamtri.build: wrote {len(BLOCKS)} netlists into {folder}")
 
 
 def main(argv=None):

@@ -209,9 +209,3 @@ def netlist(module):
         h.netlist(module, stream, fmt="spice")
         return stream.getvalue()
     return plain_spice(module)
-
-
-def write_spice(module, path):
-    text = netlist(module)
-    with open(path, "w") as stream:
-        stream.write(text)

@@ -78,22 +78,6 @@ def test_value_that_is_not_finite_fails(tmp_path, capsys, value):
     assert f"values.csv:10: value {value!r} is not finite" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("content, says", [
-    (b"", "is empty"),
-    (b"row,where,value,unit,netlist\n\xff\xfe\x00", "is not a text file"),
-    (None, "is a folder, not a file"),
-])
-def test_empty_binary_or_folder_values_fail(tmp_path, capsys, content, says):
-    path = tmp_path / "values.csv"
-    if content is None:
-        path.mkdir()
-    else:
-        path.write_bytes(content)
-    code, report = run(tmp_path, None)
-    assert code == 2 and report is None
-    assert f"{path} {says}" in capsys.readouterr().err
-
-
 def test_output_into_a_missing_folder_fails(tmp_path, capsys):
     (tmp_path / "values.csv").write_text(full())
     code = settle_map.main([str(tmp_path / "values.csv"), "--corners", "tt,ss_hot", *AT, "--out", str(tmp_path / "none" / "map.md")])

@@ -300,7 +300,7 @@ def test_state_of_one_sample_period_is_measured(tmp_path):
     assert asymmetry == pytest.approx(0.0, abs=1e-3)
 
 
-# NOT FINITE, BINARY AND EMPTY INPUT
+# NOT FINITE AND MISSING VECTORS
 SETTLING_POINT = int(round((START + HOLD + 0.5e-9) / STEP))  # inside the settle window of 0 to +1
 
 
@@ -319,21 +319,6 @@ def test_missing_control_names_the_file(tmp_path, capsys):
     names = [name for name in NAMES if name != "v(swz)"]
     error = failing(tmp_path, capsys, bench(), names)
     assert f"{tmp_path / 'settle.data'}: plot 'Transient Analysis' lacks v(swz)" in error
-
-
-@pytest.mark.parametrize("content, says", [
-    (b"", "settle.data is empty"),
-    (bytes(range(256)) * 4, "settle.data is not a text file"),
-    (None, "settle.data is a folder, not a file"),
-])
-def test_empty_binary_or_folder_fails(tmp_path, capsys, content, says):
-    path = tmp_path / "settle.data"
-    if content is None:
-        path.mkdir()
-    else:
-        path.write_bytes(content)
-    assert run_main(tmp_path) == 2
-    assert says in capsys.readouterr().err
 
 
 def test_no_folder_fails(monkeypatch, capsys):

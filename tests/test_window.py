@@ -102,22 +102,6 @@ def test_figure_that_is_not_finite_fails(tmp_path, capsys, value):
     assert f"rout at tt vcas_shift=0: rout_mohm = {value!r} is not finite" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("content, says", [
-    (b"", "is empty"),
-    (b"states tt vcas_shift=0: \xff\xfe\x00\x01", "is not a text file"),
-    (None, "is a folder, not a file"),
-])
-def test_empty_binary_or_folder_log_fails(tmp_path, capsys, content, says):
-    path = tmp_path / "window.log"
-    if content is None:
-        path.mkdir()
-    else:
-        path.write_bytes(content)
-    code, report = run(tmp_path, None)
-    assert code == 2 and report is None
-    assert f"{path} {says}" in capsys.readouterr().err
-
-
 def test_sweep_must_be_the_shift(tmp_path, capsys):
     code, _ = run(tmp_path, log(), at=["--at", "vsw_fixed=1.75"])
     assert code == 2

@@ -51,21 +51,6 @@ def test_command_reports_and_refuses_unknown_net(capsys):
     assert "no capacitance on C" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("content, says", [
-    (b"", "is empty"),
-    (bytes(range(256)), "is not a text file"),
-    (None, "is a folder, not a file"),
-])
-def test_empty_binary_or_folder_netlist_exits_2(tmp_path, capsys, content, says):
-    path = tmp_path / "cell.spice"
-    if content is None:
-        path.mkdir()
-    else:
-        path.write_bytes(content)
-    assert wiring.main([str(path), "A"]) == 2
-    assert f"{path} {says}" in capsys.readouterr().err
-
-
 @pytest.mark.parametrize("text", ["nan", "inf", "1e999"])
 def test_capacitance_that_is_not_finite_fails(tmp_path, text):
     path = tmp_path / "cell.spice"

@@ -23,6 +23,7 @@ class Plot:
     types: list
     values: list = field(default_factory=list)  # one list of points per variable
     source: str = "<raw>"
+    checked: set = field(default_factory=set, repr=False)  # vectors already found finite
 
     @property
     def complex(self):
@@ -44,11 +45,16 @@ class Plot:
     def finite(self, name):
         """A vector whose every value is finite; a nan or inf raises RawError naming the file, plot, vector and point."""
         values = self.vector(name)
+        if name.lower() in self.checked:
+            return values
         for point, value in enumerate(values):
             if not math.isfinite(abs(value)):
                 scale = self.values[0][point]
-                at = f" ({self.names[0]} = {scale:.6g})" if self.points > 1 and self.index[name.lower()] and math.isfinite(abs(scale)) else ""
+                at = ""
+                if self.points > 1 and self.index[name.lower()] and math.isfinite(abs(scale)):
+                    at = f" ({self.names[0]} = {scale:.6g})"
                 raise RawError(f"{self.source}: plot {self.name!r} vector {name} is {value} at point {point}{at}")
+        self.checked.add(name.lower())
         return values
 
     @cached_property

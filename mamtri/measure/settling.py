@@ -78,9 +78,9 @@ def state_at(controls, index, level):
 def measure(plot):
     missing = [name for name in ["time", *CONTROLS, *OUTPUTS.values(), "v(vsw)"] if name not in plot]
     if missing:
-        raise SettleError(f"{plot.source}: plot {plot.name!r} lacks {', '.join(missing)}")
+        raise SettleError(f"plot {plot.name!r} lacks {', '.join(missing)}")
     if plot.complex:
-        raise SettleError(f"{plot.source}: plot {plot.name!r} holds complex values")
+        raise SettleError(f"plot {plot.name!r} holds complex values")
 
     def read(name):
         return np.asarray(plot.finite(name), dtype=float)
@@ -171,14 +171,13 @@ def main(argv=None):
     try:
         plots = [plot for plot in raw.read(path) if plot.name.lower().startswith("transient")]
         if len(plots) != 1:
-            raise SettleError(f"{path}: {len(plots)} transient plots, expected one")
+            raise SettleError(f"{len(plots)} transient plots, expected one")
         edges, unit, charges, asymmetry = measure(plots[0])
     except raw.RawError as error:
         print(f"mamtri.measure.settling: {error}", file=sys.stderr)
         return 2
     except SettleError as error:
-        text = str(error)
-        print(f"mamtri.measure.settling: {text if text.startswith(str(path)) else f'{path}: {text}'}", file=sys.stderr)
+        print(f"mamtri.measure.settling: {path}: {error}", file=sys.stderr)
         return 2
 
     worst = max(edges, key=lambda edge: max(edge.settle.values()))
