@@ -9,7 +9,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views test pytest rules signoff clean extract wiring stimuli netlists probes study-settle-map study-window FORCE
+.PHONY: all venv views test pytest rules signoff clean extract wiring stimuli netlists probes study-settle-map study-window study-well-rail FORCE
 
 all: views
 
@@ -76,15 +76,16 @@ study-%: extract
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/$(subst -,_,$*).cir | tee $(subst -,_,$*).log
 
 wiring: extract
-	$(RUN) -m mamtri.measure.wiring build/extracted/idac_unit.spice upp upn upz col emit VB VCAS OUTP OUTN DUMP
+	$(RUN) -m mamtri.measure.wiring build/extracted/idac_unit.spice upp upn upz sw col emit VB VCB VCAS VKEEP VNW OUTP OUTN DUMP
 
-# SWITCH N-WELL JUNCTIONS
-# Magic extracts no n-well junction, so these rerun a bench with the kit's junction model added by hand.
-study-wells-settle: views
-	studies/with_wells.sh settle
+# WELL RAIL AT THE ENDS OF ITS WINDOW
+# The states bench at the hot corners with VNW 0.3 V below VKEEP, the highest off node, and at 1.65 V.
+WELL_CORNERS := ss_hot,ff_hot
 
-study-wells-states: views
-	studies/with_wells.sh states
+study-well-rail: views
+	mkdir -p build/studies
+	signoff sim signoff/idac_unit.toml states --corner $(WELL_CORNERS) --at vnw_below_keep=0.3 -j $(STUDY_JOBS) --out build/studies/well_rail_low | tee build/studies/well_rail_low.log || [ $$? -eq 1 ]
+	signoff sim signoff/idac_unit.toml states --corner $(WELL_CORNERS) --at vnw=1.65 -j $(STUDY_JOBS) --out build/studies/well_rail_high | tee build/studies/well_rail_high.log || [ $$? -eq 1 ]
 
 # SETTLE MAP AND OPERATING WINDOW
 # Every run is one ngspice thread, so STUDY_JOBS is the number of cores taken.

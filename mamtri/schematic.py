@@ -33,6 +33,7 @@ KIT_DEVICES = {
     "sg13_lv_nmos": (("d", "g", "s", "b"), "LV_NMOS", "IhpMosParams", (("m", "1"),)),
     "sg13_lv_pmos": (("d", "g", "s", "b"), "LV_PMOS", "IhpMosParams", (("m", "1"),)),
     "sg13_hv_nmos": (("d", "g", "s", "b"), "HV_NMOS", "IhpMosHvParams", (("m", "1"),)),
+    "sg13_hv_pmos": (("d", "g", "s", "b"), "HV_PMOS", "IhpMosHvParams", (("m", "1"),)),
 }
 LENGTHS = ("w", "l")  # in um, written with the u suffix
 
@@ -101,6 +102,10 @@ def lv_pmos(width, length, fingers=1):
 
 def hv_nmos(width, length, fingers=1):
     return kit_device("sg13_hv_nmos", w=width, l=length, ng=fingers)
+
+
+def hv_pmos(width, length, fingers=1):
+    return kit_device("sg13_hv_pmos", w=width, l=length, ng=fingers)
 
 
 # MODULES

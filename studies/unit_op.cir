@@ -7,16 +7,22 @@ idac_unit operating point at tt on the extracted cell, ideal bench sources
 .include ../build/extracted/idac_unit.spice
 
 * DUT AND FEEDS
-xunit outp outn dump swp swn swz vb vcas 0 idac_unit
+xunit outp outn dump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vcm cm 0 1.65
 vsensep cm outp 0
 vsensen cm outn 0
 rdump cm dump 50
 vcontrolp swp 0 0
-vcontroln swn 0 1.75
-vcontrolz swz 0 1.75
+vcontroln swn 0 1.9
+vcontrolz swz 0 1.9
+vkeeperp kp 0 1.9
+vkeepern kn 0 0
+vkeeperz kz 0 0
 vbase vb 0 0.96
+vcascodebase vcb 0 1.62
 vcascode vcas 0 2.1
+vkeep vkeep 0 1.61
+vwell vnw 0 1.55
 
 .control
 op
@@ -24,7 +30,8 @@ let unit_ua = i(vsensep) * 1e6
 let leak_pa = i(vsensen) * 1e12
 let vre = v(xunit.emit)
 let vcol = v(xunit.col)
-print unit_ua leak_pa vre vcol v(xunit.upp) v(xunit.upn)
+let vsw = v(xunit.sw)
+print unit_ua leak_pa vre vcol vsw v(xunit.upp) v(xunit.upn)
 dc vbase 0.95 1.02 0.005
 let unit_ua = i(vsensep) * 1e6
 print unit_ua

@@ -11,9 +11,9 @@ from mamtri.draw import DrawError, dbu, snap
 from mamtri.measure import rules
 from mamtri.primitives import mos, rppd
 
-PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
+PLAN_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "SWP", "SWN", "SWZ", "VB", "VCB", "VCAS", "VKEEP", "VNW", "VSS"]
 NWELL_TO_HV_ACTIV = 0.62  # NW.d1
-COLUMN_HALF = 1.2  # holds one column's shapes and none of the bar ends outside the columns
+COLUMN = (1.2, 1.1)  # left and right of an upper strip, one column's devices and none of the taps between columns
 METALS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4", (67, 25): "metal5", (126, 25): "topmetal1"}
 
 
@@ -58,10 +58,13 @@ def test_unit_devices(unit):
         name = block.split()[0]
         per_module[name] = devices(block)
     assert per_module["idac_unit_npn_quad"]["npn13G2"] == 6
+    assert per_module["idac_unit_npn_cascode"]["npn13G2"] == 3
     assert per_module["idac_unit_rppd"]["rppd"] == 12
     assert per_module["idac_unit_switches"]["sg13_lv_pmos"] == 3
+    assert per_module["idac_unit_keepers"]["sg13_hv_pmos"] == 3
     assert per_module["idac_unit_cascodes"]["sg13_hv_nmos"] == 3
     assert per_module["idac_unit"]["idac_unit_npn_quad"] == 3
+    assert per_module["idac_unit"]["idac_unit_npn_cascode"] == 1
 
     # FLATTENED THROUGH THE HIERARCHY
     def flatten(name):
@@ -74,7 +77,7 @@ def test_unit_devices(unit):
                 total[child] += count
         return total
 
-    assert flatten("idac_unit") == Counter({"npn13G2": 18, "rppd": 12, "sg13_lv_pmos": 3, "sg13_hv_nmos": 3})
+    assert flatten("idac_unit") == Counter({"npn13G2": 21, "rppd": 12, "sg13_lv_pmos": 3, "sg13_hv_nmos": 3, "sg13_hv_pmos": 3})
 
 
 def test_twelve_live_npn_and_dummies_tied_low(blocks):
@@ -89,15 +92,17 @@ def test_primitive_ports_labelled(blocks):
 
 
 def test_output_paths_identical(variant):
-    """The three switch-and-cascode columns match shape by shape, each in a window around its
-    switch-to-cascode strip."""
+    """The three output columns of switch, keeper and cascode match shape by shape up to metal2, each in
+    a window around its switch-to-cascode strip. Only the via2 of each keeper gate differs, one to the
+    gate's own metal3 track."""
     _, unit = variant
     layout = unit.canvas.layout
     windows = []
     for node in ("upp", "upn", "upz"):
         strip = unit.anchors[node]
         centre = (strip[0] + strip[2]) / 2
-        windows.append(db.Box(dbu(snap(centre - COLUMN_HALF)), dbu(round(strip[1] - 2.0, 3)), dbu(snap(centre + COLUMN_HALF)), dbu(unit.anchors["OUTP"][3])))
+        windows.append(db.Box(dbu(snap(centre - COLUMN[0])), dbu(round(strip[1] - 2.0, 3)), dbu(snap(centre + COLUMN[1])), dbu(unit.anchors["OUTP"][3])))
+    differing = set()
     for name in ("activ", "gatpoly", "cont", "metal1", "via1", "metal2"):
         shapes = db.Region(unit.cell.begin_shapes_rec(kit.layer(layout, name)))
         shapes.merge()
@@ -105,7 +110,9 @@ def test_output_paths_identical(variant):
         assert not first.is_empty(), name
         for window in windows[1:]:
             other = (shapes & db.Region(window)).moved(-window.left, 0)
-            assert (first ^ other).is_empty(), name
+            if not (first ^ other).is_empty():
+                differing.add(name)
+    assert not differing, sorted(differing)
 
 
 def test_odd_segment_count_is_refused():
@@ -136,33 +143,125 @@ def region(block, name):
     return shapes
 
 
-def test_every_switch_bulk_on_its_own_upper_net(blocks):
-    lines = schematic.netlist(blocks["switch_triple"].module).splitlines()
-    nets = sorted(lines[index + 1].strip() for index, line in enumerate(lines) if line.startswith("xm"))
-    assert nets == ["+ UPN SWN_N COL UPN", "+ UPP SWP_N COL UPP", "+ UPZ SWZ_N COL UPZ"]
-    assert "VSW" not in blocks["switch_triple"].ports
+def boxed(box):
+    return db.Region(db.Box(*(dbu(value) for value in box)))
 
 
-def test_switch_wells_apart_each_with_its_own_tap(blocks):
+def label_spot(block, name):
+    """A small region around the label of that name in the block's top cell."""
+    layout = block.canvas.layout
+    for number, datatype in METALS:
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in block.cell.shapes(index).each():
+            if shape.is_text() and shape.text_string == name:
+                return db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
+    raise AssertionError(f"no label {name} in {block.name}")
+
+
+def joined(block, start):
+    """The metal1 and metal2 pieces connected to the metal1 region start through via1."""
+    metal1, metal2, via = region(block, "metal1"), region(block, "metal2"), region(block, "via1")
+    lower, upper = metal1.interacting(start), db.Region()
+    while True:
+        upper_next = metal2.interacting(via & lower)
+        lower_next = metal1.interacting(start + (via & upper_next))
+        if (lower_next.count(), upper_next.count()) == (lower.count(), upper.count()):
+            return lower, upper
+        lower, upper = lower_next, upper_next
+
+
+def part(unit, suffix):
+    return next(instance for instance in unit.cell.each_inst() if instance.cell.name == f"{unit.name}_{suffix}")
+
+
+def placed(unit, suffix, name):
+    """One layer of one block of the unit cell, in the unit cell's coordinates."""
+    holder = part(unit, suffix)
+    return db.Region(holder.cell.begin_shapes_rec(kit.layer(unit.canvas.layout, name))).transformed(holder.trans)
+
+
+def device_strips(unit, suffix):
+    """The two metal1 strips of each kit device in one block of the unit cell, left to right."""
+    holder = part(unit, suffix)
+    layer = kit.layer(unit.canvas.layout, "metal1")
+    strips = []
+    for device in sorted(holder.cell.each_inst(), key=lambda instance: instance.trans.disp.x):
+        shapes = db.Region(device.cell.begin_shapes_rec(layer)).transformed(holder.trans * device.trans).merged()
+        strips.append(sorted((db.Region(piece) for piece in shapes.each()), key=lambda piece: piece.bbox().left))
+    return strips
+
+
+def connections(text, instance):
+    """Port or terminal to net of one instance of a netlist."""
+    lines = text.splitlines()
+    index = lines.index(f"x{instance}")
+    nets, target = lines[index + 1].split()[1:], lines[index + 2].split()[1]
+    if target in schematic.KIT_DEVICES:
+        ports = schematic.KIT_DEVICES[target][0]
+    else:
+        ports = lines[lines.index(f".SUBCKT {target}") + 1].split()[1:]
+    return dict(zip(ports, nets))
+
+
+# SWITCH WELL
+def test_every_switch_bulk_on_vnw(blocks):
     block = blocks["switch_triple"]
-    wells = [db.Region(well) for well in region(block, "nwell").each()]
-    assert len(wells) == 3
-    for index, well in enumerate(wells):
-        for other in wells[index + 1:]:
-            assert well.separation_check(other, dbu(mos.WELL_SPACE)).is_empty()
+    text = schematic.netlist(block.module)
+    assert "VNW" in block.ports
+    assert [connections(text, f"m{path.lower()}")["b"] for path in mos.PATHS] == ["VNW"] * 3
 
-    # each upper strip reaches exactly one n-tap, inside a well of its own
-    taps = (region(block, "activ") - region(block, "psd")) & region(block, "nwell")
-    metal = region(block, "metal1")
-    holders = []
-    for upper in mos.UPPER:
-        strip = db.Region(db.Box(*(dbu(value) for value in block.anchors[upper])))
-        joined = [piece for piece in metal.each() if not (db.Region(piece) & strip).is_empty()]
-        assert len(joined) == 1, upper
-        tap = taps & db.Region(joined[0])
-        assert tap.count() == 1, upper
-        holders += [index for index, well in enumerate(wells) if (tap - well).is_empty()]
-    assert sorted(holders) == [0, 1, 2]
+
+def test_switch_well_tapped_only_to_vnw(blocks):
+    block = blocks["switch_triple"]
+    well = region(block, "nwell")
+    switches = region(block, "activ") & region(block, "psd")
+    taps = (region(block, "activ") - region(block, "psd")) & well
+    assert well.count() == 1 and switches.count() == 3 and (switches - well).is_empty()
+    assert taps.count() >= 1
+
+    # no tap may reach a switching node
+    for tap in taps.each():
+        lower, upper = joined(block, region(block, "metal1").interacting(region(block, "cont") & db.Region(tap)))
+        assert not upper.interacting(label_spot(block, "VNW")).is_empty()
+        for node in mos.UPPER:
+            assert lower.interacting(boxed(block.anchors[node])).is_empty(), node
+
+
+# KEEPERS
+def test_keepers_hold_each_upper_node_to_vkeep():
+    block = mos.keeper_triple(kit.new_layout())
+    text = schematic.netlist(block.module)
+    for path, upper, gate in zip(mos.PATHS, mos.UPPER, mos.KEEPERS):
+        assert connections(text, f"mk{path.lower()}") == {"d": upper, "g": gate, "s": "VKEEP", "b": "VKEEP"}
+
+
+def test_keeper_well_clear_of_switch_well(variant):
+    _, unit = variant
+    wells = region(unit, "nwell")
+    switch, keeper = (wells.interacting(placed(unit, suffix, "nwell")) for suffix in ("switches", "keepers"))
+    assert switch.count() == keeper.count() == 1 and (switch & keeper).is_empty()
+    assert switch.separation_check(keeper, dbu(mos.WELL_SPACE)).is_empty()
+
+
+def test_upper_strip_joins_switch_keeper_and_cascode(variant):
+    _, unit = variant
+    sides = {"switches": 1, "keepers": 0, "cascodes": 0}  # switch drain, keeper drain, cascode source
+    for column, node in enumerate(("upp", "upn", "upz")):
+        lower, _ = joined(unit, boxed(unit.anchors[node]))
+        for suffix, side in sides.items():
+            reached = [(index, place) for index, strips in enumerate(device_strips(unit, suffix))
+                       for place, strip in enumerate(strips) if not lower.interacting(strip).is_empty()]
+            assert reached == [(column, side)], (node, suffix)
+
+
+# SINK CASCODE
+def test_sink_cascode_between_quads_and_switches(unit):
+    text = schematic.netlist(unit.module)
+    assert connections(text, "sink_cascode") == {"C": "sw", "B": "VCB", "E": "col", "VSS": "VSS"}
+    assert connections(text, "switches")["COL"] == "sw"
+    assert {connections(text, f"quad{index}")["C"] for index in range(3)} == {"col"}
 
 
 def test_multi_finger_device_is_refused():
@@ -216,7 +315,7 @@ def test_variant_passes_layout_rule_check(variant, tmp_path):
     build.write_gds(block, str(path))
     report = rules.check(str(path))
     assert not report.violations
-    assert len(report.groups) == sizes.get("quads", 3) + 1
+    assert len(report.groups) == sizes.get("quads", 3) + 2
 
 
 def test_variant_switch_wells_clear_of_cascodes(variant):

@@ -192,7 +192,7 @@ def test_comparison_finds_each_kind_of_difference():
     original = parse(reference("switch_triple"))
     text = reference("switch_triple")
     cases = {
-        "nets": text.replace("+ UPN SWN_N COL UPN", "+ UPN SWN_N UPN COL"),
+        "nets": text.replace("+ UPN SWN_N COL VNW", "+ UPN SWN_N VNW COL"),
         "model": text.replace("sg13_lv_pmos\n+ w='2u' l='0.13u' ng='1' m='1' \n\nxmz", "sg13_lv_nmos\n+ w='2u' l='0.13u' ng='1' m='1' \n\nxmz"),
         "parameters": text.replace("w='2u' l='0.13u' ng='1' m='1' \n\nxmn", "w='2.5u' l='0.13u' ng='1' m='1' \n\nxmn"),
         "missing": text.replace("xmz\n", "xmy\n"),

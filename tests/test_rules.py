@@ -94,7 +94,7 @@ def test_unit_cell_groups(tmp_path, unit):
     report = rules.check(str(path))
     assert report.violations == []
     assert sorted((g.kind, len(g.devices), sum(d.dummy for d in g.devices)) for g in report.groups) == \
-        [("npn13G2 group", 6, 2)] * 3 + [("rppd array", 12, 2)]
+        [("npn13G2 group", 3, 2)] + [("npn13G2 group", 6, 2)] * 3 + [("rppd array", 12, 2)]
 
 
 # FAULTS

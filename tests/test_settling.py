@@ -20,9 +20,11 @@ UNIT = 20e-6
 HOLD = 5e-9
 START = 1e-9
 LOW = {"+1": "v(swp)", "-1": "v(swn)", "0": "v(swz)"}
-NAMES = ["time", "i(vsensep)", "i(vsensen)", "v(swp)", "v(swn)", "v(swz)", "v(vsw)"]
+KEEPER = {"v(swp)": "v(kp)", "v(swn)": "v(kn)", "v(swz)": "v(kz)"}
+NAMES = ["time", "i(vsensep)", "i(vsensen)", "v(swp)", "v(swn)", "v(swz)", "v(kp)", "v(kn)", "v(kz)", "v(vsw)"]
 BENCH_ORDER = ["0", "+1", "-1", "0", "-1", "+1", "0"]
 FAST, SLOW = 0.1e-9, 0.25e-9
+LEAD = EDGE / 2 + EDGE  # the incoming keeper starts to rise this long before a boundary
 
 
 def write_raw(path, vectors, names=NAMES):
@@ -46,22 +48,32 @@ def boundaries(order, holds=None):
     return [START + sum(holds[:index]) for index in range(1, len(order))], START + sum(holds)
 
 
-def bench(order=BENCH_ORDER, holds=None, taus=FAST, levels=None, skew=0.0):
+def ramp(time, middle):
+    return np.clip((time - middle) / EDGE + 0.5, 0.0, 1.0)
+
+
+def bench(order=BENCH_ORDER, holds=None, taus=FAST, levels=None, skew=0.0, keep_gap=0.0):
     """Controls that hand over at each boundary, the incoming 50% point skew/2 before it and the
     outgoing one skew/2 after it (a negative skew is a gap), and outputs that move from level to
     level as first-order steps from each boundary. taus is one time constant, or a list with one
-    {output: tau} per boundary."""
+    {output: tau} per boundary. Each keeper line is the complement of its control, rising to end
+    keep_gap before its control starts to fall and falling from keep_gap after its control has
+    risen, as in the settle testbench."""
     edges, stop = boundaries(order, holds)
     time = np.round(np.arange(0.0, stop + STEP / 2, STEP), 15)
     vectors = {"time": time, "v(vsw)": np.full_like(time, VSW)}
     for state, name in LOW.items():
         wave = np.full_like(time, 0.0 if order[0] == state else VSW)
+        keeper = VSW - wave
         for moment, before, after in zip(edges, order, order[1:]):
             if after == state:
-                wave = wave * (1 - np.clip((time - moment + skew / 2) / EDGE + 0.5, 0.0, 1.0))
+                wave = wave * (1 - ramp(time, moment - skew / 2))
+                keeper = keeper + (VSW - keeper) * ramp(time, moment - skew / 2 - EDGE - keep_gap)
             elif before == state:
-                wave = wave + (VSW - wave) * np.clip((time - moment - skew / 2) / EDGE + 0.5, 0.0, 1.0)
+                wave = wave + (VSW - wave) * ramp(time, moment + skew / 2)
+                keeper = keeper * (1 - ramp(time, moment + skew / 2 + EDGE + keep_gap))
         vectors[name] = wave
+        vectors[KEEPER[name]] = keeper
     levels = levels or {"i(vsensep)": {"+1": UNIT}, "i(vsensen)": {"-1": UNIT}}
     for name, on in levels.items():
         target = [on.get(state, 0.0) for state in order]
@@ -152,14 +164,14 @@ def ringing_edge(tmp_path, amplitude):
 def test_ringing_outside_the_band_never_settles(tmp_path, amplitude):
     edge, figure = ringing_edge(tmp_path, amplitude)
     assert edge.settle["OUTN"] == pytest.approx(edge.end - edge.time, abs=1e-15)
-    assert figure >= HOLD - EDGE
+    assert figure == pytest.approx(HOLD - LEAD, abs=1e-15)
 
 
 def test_ringing_with_steps_past_the_band_never_settles(tmp_path):
     # Every point lies within 1% of the mean, but the wave moves by 1.4% of the unit from one point to the next.
     edge, figure = ringing_edge(tmp_path, 0.007)
     assert edge.settle["OUTN"] == pytest.approx(edge.end - edge.time, abs=1e-15)
-    assert figure >= HOLD - EDGE
+    assert figure == pytest.approx(HOLD - LEAD, abs=1e-15)
 
 
 def test_ringing_with_steps_inside_the_band_settles(tmp_path):
@@ -304,7 +316,7 @@ def test_state_of_one_sample_period_is_measured(tmp_path):
 SETTLING_POINT = int(round((START + HOLD + 0.5e-9) / STEP))  # inside the settle window of 0 to +1
 
 
-@pytest.mark.parametrize("name", ["i(vsensep)", "i(vsensen)", "v(swp)", "v(swz)", "v(vsw)", "time"])
+@pytest.mark.parametrize("name", ["i(vsensep)", "i(vsensen)", "v(swp)", "v(swz)", *settling.KEEPERS, "v(vsw)", "time"])
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
 def test_value_that_is_not_finite_fails(tmp_path, capsys, name, bad):
     vectors = bench()
@@ -319,6 +331,12 @@ def test_missing_control_names_the_file(tmp_path, capsys):
     names = [name for name in NAMES if name != "v(swz)"]
     error = failing(tmp_path, capsys, bench(), names)
     assert f"{tmp_path / 'settle.data'}: plot 'Transient Analysis' lacks v(swz)" in error
+
+
+@pytest.mark.parametrize("name", settling.KEEPERS)
+def test_missing_keeper_line_fails(tmp_path, capsys, name):
+    names = [other for other in NAMES if other != name]
+    assert f"plot 'Transient Analysis' lacks {name}" in failing(tmp_path, capsys, bench(), names)
 
 
 def test_no_folder_fails(monkeypatch, capsys):
@@ -377,3 +395,97 @@ def test_overlap_longer_than_the_edge_is_no_rest_of_a_state(tmp_path):
     assert len(edges_found) == len(BENCH_ORDER) - 1
     assert unit == pytest.approx(UNIT, rel=1e-3)
     assert max(max(edge.settle.values()) for edge in edges_found) < 1e-9
+
+
+# KEEPER LINES
+def rest(state_number, keep_gap=0.0):
+    """First and last still point of a state of the bench order."""
+    edges, _ = boundaries(BENCH_ORDER)
+    return edges[state_number - 1] + LEAD + keep_gap, edges[state_number] - LEAD - keep_gap
+
+
+def test_keeper_gap_leaves_the_figures_alone(tmp_path):
+    gap = 25e-12
+    touching = measure(write_raw(tmp_path / "touching.data", bench()))
+    spaced = measure(write_raw(tmp_path / "spaced.data", bench(keep_gap=gap)))
+    for keep_gap, (edges, _, _, _) in ((0.0, touching), (gap, spaced)):
+        ends = [rest(number, keep_gap)[1] for number in range(1, len(edges))]
+        assert [edge.end for edge in edges[:-1]] == pytest.approx(ends, abs=1e-15)
+
+    for edge, other in zip(touching[0], spaced[0], strict=True):
+        assert (edge.before, edge.after) == (other.before, other.after)
+        assert edge.time == pytest.approx(other.time, abs=1e-15)
+        assert edge.settle == pytest.approx(other.settle, abs=1e-15)
+        assert edge.final == pytest.approx(other.final, rel=1e-9, abs=1e-12 * UNIT)
+    assert touching[1] == pytest.approx(spaced[1], rel=1e-9)
+    assert touching[2] == pytest.approx(spaced[2], rel=1e-9)
+    assert touching[3] == pytest.approx(spaced[3], abs=1e-9)
+
+
+@pytest.mark.parametrize("keep_gap", [0.0, 25e-12])
+@pytest.mark.parametrize("state_number", [1, 3])
+def test_bump_while_the_next_keeper_rises_stays_out_of_the_settled_value(tmp_path, state_number, keep_gap):
+    vectors = bench(keep_gap=keep_gap)
+    reference = measure(write_raw(tmp_path / "plain.data", vectors))[0][state_number - 1]
+    edges, _ = boundaries(BENCH_ORDER)
+    time = vectors["time"]
+    _, end = rest(state_number, keep_gap)
+    bump = vectors["i(vsensep)"] + np.where((time > end) & (time < edges[state_number]), 2e-6, 0.0)
+    vectors["i(vsensep)"] = bump
+    settled = measure(write_raw(tmp_path / "settle.data", vectors))[0][state_number - 1]
+    assert settled.end == pytest.approx(end, abs=1e-15)
+    assert settled.final["OUTP"] == pytest.approx(reference.final["OUTP"], abs=1e-6 * UNIT)
+    assert settled.settle == pytest.approx(reference.settle, abs=1e-15)
+
+    # A window one sample later holds the first point of the bump, about 5e-4 of the unit.
+    late = settling.mean(time, bump, end + STEP - settling.FINAL_WINDOW, end + STEP)
+    assert abs(late - reference.final["OUTP"]) > 1e-6 * UNIT
+
+
+@pytest.mark.parametrize("name", settling.KEEPERS)
+def test_keeper_that_keeps_ramping_fails(tmp_path, capsys, name):
+    vectors = bench()
+    time = vectors["time"]
+    edges, _ = boundaries(BENCH_ORDER)
+    inside = (time > edges[1]) & (time < edges[2])
+    # drift toward the other rail
+    toward = np.where(vectors[name] < VSW / 2, 1.0, -1.0)
+    vectors[name] = vectors[name] + np.where(inside, toward * 0.05 * VSW * (time - edges[1]) / HOLD, 0.0)
+    error = failing(tmp_path, capsys, vectors)
+    assert re.search(r"never rest|too short to settle", error)
+    assert f"after {edges[1] * 1e9:.3f} ns" in error
+
+
+def shortened_rest(margin):
+    """The bench with v(kz) held off its rail through state 2 until FINAL_WINDOW + margin before the
+    end of its rest."""
+    vectors = bench()
+    time = vectors["time"]
+    edges, _ = boundaries(BENCH_ORDER)
+    first = rest(2)[1] - settling.FINAL_WINDOW - margin
+    vectors["v(kz)"] = vectors["v(kz)"] + np.where((time > edges[1]) & (time < first - STEP / 2), 0.01 * VSW, 0.0)
+    return vectors
+
+
+def test_still_stretch_just_short_of_the_final_window_fails(tmp_path, capsys):
+    error = failing(tmp_path, capsys, shortened_rest(-STEP))
+    assert f"rests for {(settling.FINAL_WINDOW - STEP) * 1e9:.3f} ns" in error
+    assert "too short to settle" in error
+
+
+def test_still_stretch_just_past_the_final_window_is_measured(tmp_path):
+    edges = measure(write_raw(tmp_path / "settle.data", shortened_rest(STEP)))[0]
+    assert edges[1].end == pytest.approx(rest(2)[1], abs=1e-15)
+    assert edges[1].final["OUTN"] == pytest.approx(UNIT, rel=1e-9)
+
+
+@pytest.mark.parametrize("glitch, longer", [(3e-9, "first"), (1e-9, "second")])
+def test_longer_of_two_still_stretches_is_the_rest(tmp_path, glitch, longer):
+    vectors = bench()
+    time = vectors["time"]
+    edges, _ = boundaries(BENCH_ORDER)
+    start = edges[1] + glitch
+    lifted = (time > start - STEP / 2) & (time < start + 0.2e-9 + STEP / 2)
+    vectors["v(kz)"] = vectors["v(kz)"] + np.where(lifted, 0.01 * VSW, 0.0)
+    state = measure(write_raw(tmp_path / "settle.data", vectors))[0][1]
+    assert state.end == pytest.approx(start - STEP if longer == "first" else rest(2)[1], abs=1e-15)

@@ -1,6 +1,13 @@
 idac_unit mismatch: 20 instances of the cell, each in +1 into its own OUTP, with the bench bias
 .include $ROOT/benches/idac_unit/bias.inc
 
+* CONVERGENCE
+* The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian
+* singular, and plain Newton on 21 cells spends half a minute before gmin stepping takes over. We
+* start with gmin stepping and tie every node to ground through 1 TOhm, which moves a 20 uA cell by
+* less than 1e-7 of its current.
+.option noopiter rshunt=1e12
+
 * CONTROLS IN +1
 * The controls come from VDD logic levels (high = off) through an ideal level shifter to the VSS / VSW
 * swing, standing in for the switch drivers.
@@ -9,50 +16,53 @@ vlogicoff logicoff 0 {vdd}
 bswp swp 0 v = v(vsw) * v(logicp) / {vdd}
 bswn swn 0 v = v(vsw) * v(logicoff) / {vdd}
 bswz swz 0 v = v(vsw) * v(logicoff) / {vdd}
+bkp kp 0 v = v(vsw) * (1 - v(logicp) / {vdd})
+bkn kn 0 v = v(vsw) * (1 - v(logicoff) / {vdd})
+bkz kz 0 v = v(vsw) * (1 - v(logicoff) / {vdd})
 
 * CELLS AND FEEDS
 vcm cm 0 {vcm}
 vcmdump cmdump 0 {vcm}
 rdump cmdump dump 50
-xcell0 out0 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell0 out0 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense0 cm out0 0
-xcell1 out1 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell1 out1 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense1 cm out1 0
-xcell2 out2 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell2 out2 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense2 cm out2 0
-xcell3 out3 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell3 out3 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense3 cm out3 0
-xcell4 out4 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell4 out4 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense4 cm out4 0
-xcell5 out5 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell5 out5 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense5 cm out5 0
-xcell6 out6 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell6 out6 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense6 cm out6 0
-xcell7 out7 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell7 out7 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense7 cm out7 0
-xcell8 out8 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell8 out8 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense8 cm out8 0
-xcell9 out9 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell9 out9 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense9 cm out9 0
-xcell10 out10 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell10 out10 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense10 cm out10 0
-xcell11 out11 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell11 out11 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense11 cm out11 0
-xcell12 out12 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell12 out12 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense12 cm out12 0
-xcell13 out13 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell13 out13 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense13 cm out13 0
-xcell14 out14 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell14 out14 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense14 cm out14 0
-xcell15 out15 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell15 out15 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense15 cm out15 0
-xcell16 out16 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell16 out16 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense16 cm out16 0
-xcell17 out17 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell17 out17 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense17 cm out17 0
-xcell18 out18 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell18 out18 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense18 cm out18 0
-xcell19 out19 cm cmdump swp swn swz vb vcas 0 idac_unit
+xcell19 out19 cm cmdump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vsense19 cm out19 0
 
 .control

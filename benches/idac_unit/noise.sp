@@ -2,7 +2,7 @@ idac_unit noise: output current noise into OUTP in +1 at 1 MHz with the bench bi
 .include $ROOT/benches/idac_unit/bias.inc
 
 * CELL AND FEEDS
-xdut outp outn dump swp swn swz vb vcas 0 idac_unit
+xdut outp outn dump swp swn swz kp kn kz vb vcb vcas vkeep vnw 0 idac_unit
 vcm cm 0 dc {vcm} ac 1
 vsensep cm outp 0
 vsensen cm outn 0
@@ -17,6 +17,9 @@ vlogicoff logicoff 0 {vdd}
 bswp swp 0 v = v(vsw) * v(logicp) / {vdd}
 bswn swn 0 v = v(vsw) * v(logicoff) / {vdd}
 bswz swz 0 v = v(vsw) * v(logicoff) / {vdd}
+bkp kp 0 v = v(vsw) * (1 - v(logicp) / {vdd})
+bkn kn 0 v = v(vsw) * (1 - v(logicoff) / {vdd})
+bkz kz 0 v = v(vsw) * (1 - v(logicoff) / {vdd})
 
 * CURRENT TO VOLTAGE, 1 V PER A
 hsense sense 0 vsensep 1
@@ -25,7 +28,7 @@ hsense sense 0 vsensep 1
 * A second instance takes VB from a plain source set to the bias's VB, so its figure leaves out the
 * bench bias. A controlled source would copy the bias noise too.
 vvbquiet vbquiet 0 1
-xalone outalone cm cmdump swp swn swz vbquiet vcas 0 idac_unit
+xalone outalone cm cmdump swp swn swz kp kn kz vbquiet vcb vcas vkeep vnw 0 idac_unit
 vsensealone cm outalone 0
 hsensealone sensealone 0 vsensealone 1
 

@@ -1,8 +1,17 @@
 idac_unit states: operating points, zero-state current and VCE with the bench bias
 .include $ROOT/benches/idac_unit/bias.inc
 
+* CONVERGENCE
+* The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian
+* singular, and plain Newton lost the -1 point of the cell with the planted dump short at ff_cold. We
+* tie every node to ground through 1 TOhm, which adds 1.65 pA to each output's reading, 8e-6% of a
+* unit. Starting with gmin stepping (noopiter) instead took the power-up ramp at ss_cold into a
+* state with 1.72 V across the replica's on switch.
+.option rshunt=1e12
+
 * CELL AND FEEDS
-xdut outp outn dump swp swn swz vb vcas 0 idac_unit
+xdut outp outn dump swp swn swz kp kn kz vb vcbdut vcas vkeep vnw 0 idac_unit
+vsensecb vcb vcbdut 0
 vcm cm 0 {vcm}
 vsensep cm outp 0
 vsensen cm outn 0
@@ -13,29 +22,42 @@ rdump cmdump dump 50
 * The controls come from VDD logic levels (high = off) through an ideal level shifter to the VSS / VSW
 * swing, standing in for the switch drivers.
 * The inputs step at tedge with 50 ps edges and hold their DC values for the operating points.
-.param tedge=5n edge=50p
+* Each keeper line is the complement of its own control, break-before-make by keep_gap: it turns off
+* (rises) ending keep_gap before its switch starts to turn on, and turns on (falls) starting keep_gap
+* after its switch is off.
+.param tedge=5n edge=50p keep_gap=0
 .param p0=0 p1=0 n0=1 n1=1 z0=1 z1=1
 vlogicp logicp 0 dc {p0*vdd} pwl(0 {p0*vdd} {tedge-edge/2} {p0*vdd} {tedge+edge/2} {p1*vdd})
 vlogicn logicn 0 dc {n0*vdd} pwl(0 {n0*vdd} {tedge-edge/2} {n0*vdd} {tedge+edge/2} {n1*vdd})
 vlogicz logicz 0 dc {z0*vdd} pwl(0 {z0*vdd} {tedge-edge/2} {z0*vdd} {tedge+edge/2} {z1*vdd})
+vlogickp logickp 0 dc {p0*vdd} pwl(0 {p0*vdd} {tedge-edge/2+(p1-p0)*(edge+keep_gap)} {p0*vdd} {tedge+edge/2+(p1-p0)*(edge+keep_gap)} {p1*vdd})
+vlogickn logickn 0 dc {n0*vdd} pwl(0 {n0*vdd} {tedge-edge/2+(n1-n0)*(edge+keep_gap)} {n0*vdd} {tedge+edge/2+(n1-n0)*(edge+keep_gap)} {n1*vdd})
+vlogickz logickz 0 dc {z0*vdd} pwl(0 {z0*vdd} {tedge-edge/2+(z1-z0)*(edge+keep_gap)} {z0*vdd} {tedge+edge/2+(z1-z0)*(edge+keep_gap)} {z1*vdd})
 bswp swp 0 v = v(vsw) * v(logicp) / {vdd}
 bswn swn 0 v = v(vsw) * v(logicn) / {vdd}
 bswz swz 0 v = v(vsw) * v(logicz) / {vdd}
+bkp kp 0 v = v(vsw) * (1 - v(logickp) / {vdd})
+bkn kn 0 v = v(vsw) * (1 - v(logickn) / {vdd})
+bkz kz 0 v = v(vsw) * (1 - v(logickz) / {vdd})
 
 .control
 set filetype=ascii
 set appendwrite
 define max2(a, b) (a + b + abs(a - b)) / 2
 define vcepair(d, r) max2(vecmax(d), vecmax(r))
+define vceall(dc, de, ds, rc, re, rs) max2(vcepair(dc - de, rc - re), vcepair(ds - dc, rs - rc))
 
 * +1
 op
 let unit = i(vsensep)
-let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let vce = vceall(v(xdut.col), v(xdut.emit), v(xdut.sw), v(xrep.col), v(xrep.emit), v(xrep.sw))
 let dump = abs(v(dump) - v(cm))
 let offnode = max2(v(xdut.upn), v(xdut.upz))
 let vbcol = v(vb) - v(xdut.col)
-set unit = "$&unit" vce1 = "$&vce" dump1 = "$&dump" off1 = "$&offnode" vbcol = "$&vbcol"
+let cascode = v(xdut.sw) - v(xdut.col)
+let base = i(vsensecb)
+let caskeep = v(vcas) - v(vkeep)
+set unit = "$&unit" vce1 = "$&vce" dump1 = "$&dump" off1 = "$&offnode" vbcol = "$&vbcol" cascode1 = "$&cascode" base = "$&base" caskeep = "$&caskeep"
 write states.raw
 
 * -1
@@ -45,10 +67,11 @@ alterparam n0=0
 alterparam n1=0
 reset
 op
-let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let vce = vceall(v(xdut.col), v(xdut.emit), v(xdut.sw), v(xrep.col), v(xrep.emit), v(xrep.sw))
 let dump = abs(v(dump) - v(cm))
 let offnode = max2(v(xdut.upp), v(xdut.upz))
-set vce2 = "$&vce" dump2 = "$&dump" off2 = "$&offnode"
+let cascode = v(xdut.sw) - v(xdut.col)
+set vce2 = "$&vce" dump2 = "$&dump" off2 = "$&offnode" cascode2 = "$&cascode"
 write states.raw
 
 * 0
@@ -59,18 +82,19 @@ alterparam z1=0
 reset
 op
 let zero = max2(abs(i(vsensep)), abs(i(vsensen)))
-let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let vce = vceall(v(xdut.col), v(xdut.emit), v(xdut.sw), v(xrep.col), v(xrep.emit), v(xrep.sw))
 let dump = abs(v(dump) - v(cm))
 let offnode = max2(v(xdut.upp), v(xdut.upn))
 let vsw = v(vsw)
-set zero_dc = "$&zero" vce3 = "$&vce" dump3 = "$&dump" off3 = "$&offnode" vsw = "$&vsw"
+let cascode = v(xdut.sw) - v(xdut.col)
+set zero_dc = "$&zero" vce3 = "$&vce" dump3 = "$&dump" off3 = "$&offnode" vsw = "$&vsw" cascode3 = "$&cascode"
 write states.raw
 
 * IREF OFF, IN 0 AND IN +1
 alterparam iref=0
 reset
 op
-let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let vce = vceall(v(xdut.col), v(xdut.emit), v(xdut.sw), v(xrep.col), v(xrep.emit), v(xrep.sw))
 let dump = abs(v(dump) - v(cm))
 set vce4 = "$&vce" dump4 = "$&dump"
 write states.raw
@@ -80,18 +104,20 @@ alterparam z0=1
 alterparam z1=1
 reset
 op
-let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+let vce = vceall(v(xdut.col), v(xdut.emit), v(xdut.sw), v(xrep.col), v(xrep.emit), v(xrep.sw))
 let dump = abs(v(dump) - v(cm))
 set vce5 = "$&vce" dump5 = "$&dump"
 write states.raw
 
 * POWER-UP RAMP IN +1
 * VHV ramps over the first 10 us and IREF from 2 us to 12 us; the filter has settled by 40 us.
+* The step is held to 20 ns. With 50 ns the run stopped at 8.2 us at tt with the timestep too small
+* in the replica's sink cascode.
 alterparam iref=20u
 alterparam ramp=1
 reset
-tran 100n 40u 0 50n uic
-let vce = vcepair(v(xdut.col) - v(xdut.emit), v(xrep.col) - v(xrep.emit))
+tran 100n 40u 0 20n uic
+let vce = vceall(v(xdut.col), v(xdut.emit), v(xdut.sw), v(xrep.col), v(xrep.emit), v(xrep.sw))
 let dump = vecmax(abs(v(dump) - v(cm)))
 meas tran unit_end find i(vsensep) at=39u
 set vce6 = "$&vce" dump6 = "$&dump"
@@ -134,6 +160,10 @@ let vce_max = max2(max2(max2($vce1, $vce2), max2($vce3, $vce4)), max2($vce5, $vc
 let dump_mv = 1000 * max2(max2(max2($dump1, $dump2), max2($dump3, $dump4)), max2(max2($dump5, $dump6), max2($dump7, $dump8)))
 let vsw_margin_mv = 1000 * ($vsw - max2(max2($off1, $off2), $off3))
 let vb_col_mv = 1000 * $vbcol
+define min2(a, b) (a + b - abs(a - b)) / 2
+let cascode_vce_mv = 1000 * min2(min2($cascode1, $cascode2), $cascode3)
+let cascode_base_pct = 100 * $base / $unit
+let vcas_keep_mv = 1000 * $caskeep
 echo "i_zero_pct = $&i_zero_pct"
 echo "i_zero_dc_pct = $&i_zero_dc_pct"
 echo "i_zero_tran_pct = $&i_zero_tran_pct"
@@ -142,5 +172,8 @@ echo "vce_max = $&vce_max"
 echo "dump_mv = $&dump_mv"
 echo "vsw_margin_mv = $&vsw_margin_mv"
 echo "vb_col_mv = $&vb_col_mv"
+echo "cascode_vce_mv = $&cascode_vce_mv"
+echo "cascode_base_pct = $&cascode_base_pct"
+echo "vcas_keep_mv = $&vcas_keep_mv"
 .endc
 .end

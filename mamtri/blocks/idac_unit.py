@@ -1,10 +1,10 @@
 from mamtri import kit, schematic
 from mamtri.draw import TAP_WIDTH, Block, Canvas, DrawError, moved, on_grid, snap
-from mamtri.primitives.mos import CONTROLS, OUTPUTS, UPPER, cascode_triple, switch_triple
-from mamtri.primitives.npn import npn_quad
+from mamtri.primitives.mos import CONTROLS, KEEPERS, OUTPUTS, UPPER, WELL_SPACE, cascode_triple, keeper_triple, switch_triple
+from mamtri.primitives.npn import NPN_PITCH_X, npn_array, npn_quad
 from mamtri.primitives.rppd import rppd_resistor
 
-UNIT_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "VB", "VCAS", "VSS"]
+UNIT_PORTS = ["OUTP", "OUTN", "DUMP", "SWP_N", "SWN_N", "SWZ_N", "SWP", "SWN", "SWZ", "VB", "VCB", "VCAS", "VKEEP", "VNW", "VSS"]
 
 # FLOORPLAN SPACINGS (um)
 BLOCK_GAP = 0.6  # ring to ring, and the top ring to the switch controls
@@ -15,6 +15,12 @@ EMITTER_WIDTH = 1.0
 STRAPS = 3  # metal1 from the resistor's ring to the lowest quad's ring
 STRAP_WIDTH = 1.0
 STRAP_INSET = 1.0  # outer straps from the ends of the span the two rings share
+CASCODE_OFFSET = 3.0  # sink cascode device from the collector trunk, halfway to its own dummy
+RISER_WIDTH = 1.0  # node sw from the sink cascode's collector bus up to the switches
+VCB_REACH = 0.8  # VCB port beyond the sink cascode's ring
+OXIDE_TO_NACTIV = 0.62  # NW.d1, keeper well to the cascodes' diffusion
+OXIDE_SPACE = 0.86  # TGO.e, keeper oxide to cascode oxide
+CASCODE_STRAPS = 2  # metal1 from the sink cascode's ring to the top quad's ring
 
 # SIZE LIMITS (um)
 # Under 0.5 um the collector bar of the switches comes within M2.b of the gate pads.
@@ -36,8 +42,9 @@ def check_sizes(quads, segments, switch_width, cascode_width):
 
 
 def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, cascode_width=2.0):
-    """Tri-level unit cell: quads of four npn13G2 over an rppd degeneration of segments in series,
-    pmos steering switches, hv cascodes. The floorplan follows the blocks' boxes and anchors."""
+    """Tri-level unit cell: quads of four npn13G2 over an rppd degeneration of segments in series, an
+    npn13G2 sink cascode, pmos steering switches with hv pmos keepers, hv cascodes. The floorplan
+    follows the blocks' boxes and anchors."""
     check_sizes(quads, segments, switch_width, cascode_width)
     switch_width, cascode_width = round(switch_width, 3), round(cascode_width, 3)
     module = schematic.module(name, UNIT_PORTS)
@@ -45,17 +52,22 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
 
     # BLOCKS
     quad = npn_quad(layout, f"{name}_npn_quad", labels=False)
+    sink_cascode = npn_array(layout, f"{name}_npn_cascode", order="A", labels=False)
     resistor = rppd_resistor(layout, f"{name}_rppd", segments=segments, labels=False)
     switches = switch_triple(layout, f"{name}_switches", width=switch_width, labels=False)
-    cascodes = cascode_triple(layout, f"{name}_cascodes", width=cascode_width, source_strip=switches.anchors["upper_strip"], labels=False)
+    strip = switches.anchors["upper_strip"]
+    keepers = keeper_triple(layout, f"{name}_keepers", drain_strip=strip, labels=False)
+    cascodes = cascode_triple(layout, f"{name}_cascodes", width=cascode_width, source_strip=strip, labels=False)
 
     # FLOORPLAN
-    # Neighbouring quads share one side of their rings. The resistor hangs below the lowest quad with
-    # its PLUS under the emitter trunk, and the collector trunk runs up to the end of the switches' bar.
+    # Neighbouring quads share one side of their rings. The sink cascode's ring sits one gap above the
+    # top quad's, because its contacts would not line up with the quad's on a shared side. The resistor hangs below the lowest quad with its PLUS under the emitter trunk. The
+    # collector trunk rises between the sink cascode and its right dummy to the cascode's emitter, and
+    # the switches sit above the cascode's collector with the right end of their collector bar on it,
+    # outside the three output columns.
     quad_ring = quad.anchors["ring"]
     pitch = round(quad_ring[3] - quad_ring[1] - TAP_WIDTH, 3)
     rows = [round(index * pitch, 3) for index in range(quads)]
-    top_ring = round(quad_ring[3] + rows[-1], 3)
     base_bus, collector_bus, emitter_bus = quad.anchors["B"], quad.anchors["C"], quad.anchors["E"]
     base_trunk = (round(base_bus[0] - TRUNK_SPACE - TRUNK_WIDTH, 3), round(base_bus[0] - TRUNK_SPACE, 3))
     collector_trunk = (round(collector_bus[2] + TRUNK_SPACE, 3), round(collector_bus[2] + TRUNK_SPACE + TRUNK_WIDTH, 3))
@@ -63,18 +75,28 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     plus = resistor.anchors["PLUS"]
     rx = snap((emitter_trunk[0] + emitter_trunk[1] - plus[0] - plus[2]) / 2)
     ry = round(quad_ring[1] - BLOCK_GAP - resistor.anchors["ring"][3], 3)
-    sx = round(collector_trunk[1] - switches.anchors["COL"][2], 3)
+    centre = round(collector_trunk[0] - CASCODE_OFFSET, 3)
+    cascode_ring = sink_cascode.anchors["ring"]
+    qx = round(centre - NPN_PITCH_X, 3)
+    qy = round(rows[-1] + quad_ring[3] + BLOCK_GAP - cascode_ring[1], 3)
+    top_ring = round(qy + sink_cascode.anchors["ring"][3], 3)
+    sx = snap(centre - switches.anchors["COL"][2] + RISER_WIDTH / 2)
     sy = round(top_ring + BLOCK_GAP - switches.box[1], 3)
-    cy = round(sy + switches.anchors["UPP"][3] - cascodes.anchors["UPP"][1], 3)
+    ky = round(sy + switches.anchors["well"][3] + WELL_SPACE - keepers.anchors["well"][1], 3)
+    cy = round(max(ky + keepers.anchors["well"][3] + OXIDE_TO_NACTIV, ky + keepers.anchors["oxide"][3] + OXIDE_SPACE - cascodes.anchors["oxide"][1]), 3)
 
     # PLACEMENT
     for index, y in enumerate(rows):
         canvas.place(quad.cell, 0.0, y)
         schematic.place(module, f"quad{index}", quad.module, C="col", B="VB", E="emit", VSS="VSS")
+    canvas.place(sink_cascode.cell, qx, qy)
+    schematic.place(module, "sink_cascode", sink_cascode.module, C="sw", B="VCB", E="col", VSS="VSS")
     canvas.place(resistor.cell, rx, ry)
     schematic.place(module, "degeneration", resistor.module, PLUS="emit", MINUS="VSS", VSS="VSS")
     canvas.place(switches.cell, sx, sy)
-    schematic.place(module, "switches", switches.module, COL="col", UPP="upp", UPN="upn", UPZ="upz", SWP_N="SWP_N", SWN_N="SWN_N", SWZ_N="SWZ_N")
+    schematic.place(module, "switches", switches.module, COL="sw", UPP="upp", UPN="upn", UPZ="upz", SWP_N="SWP_N", SWN_N="SWN_N", SWZ_N="SWZ_N", VNW="VNW")
+    canvas.place(keepers.cell, sx, ky)
+    schematic.place(module, "keepers", keepers.module, UPP="upp", UPN="upn", UPZ="upz", SWP="SWP", SWN="SWN", SWZ="SWZ", VKEEP="VKEEP")
     canvas.place(cascodes.cell, sx, cy)
     schematic.place(module, "cascodes", cascodes.module, OUTP="OUTP", OUTN="OUTN", DUMP="DUMP", UPP="upp", UPN="upn", UPZ="upz", VCAS="VCAS", VSS="VSS")
 
@@ -88,8 +110,20 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     collector_buses = [moved(collector_bus, 0, y) for y in rows]
     for bus in collector_buses:
         canvas.rect("metal2", bus[2], bus[1], collector_trunk[1], bus[3])
+    cascode_emitter = moved(sink_cascode.anchors["E"], qx, qy)
+    canvas.rect("metal2", collector_trunk[0], collector_buses[0][1], collector_trunk[1], cascode_emitter[3])
+    canvas.rect("metal3", cascode_emitter[2], cascode_emitter[1], collector_trunk[1], cascode_emitter[3])
+    canvas.stack(collector_trunk[0], cascode_emitter[1], collector_trunk[1], cascode_emitter[3], "metal2", "metal3")
+
+    # SWITCH NODE
+    cascode_collector = moved(sink_cascode.anchors["C"], qx, qy)
     column = moved(switches.anchors["COL"], sx, sy)
-    canvas.rect("metal2", collector_trunk[0], collector_buses[0][1], collector_trunk[1], column[3])
+    canvas.rect("metal2", round(centre - RISER_WIDTH / 2, 3), cascode_collector[1], round(centre + RISER_WIDTH / 2, 3), column[3])
+
+    # CASCODE BASE
+    cascode_base = moved(sink_cascode.anchors["B"], qx, qy)
+    cascode_ring = moved(cascode_ring, qx, qy)
+    vcb = canvas.rect("metal2", round(cascode_ring[0] - VCB_REACH, 3), cascode_base[1], cascode_base[2], cascode_base[3])
 
     # EMITTER TRUNK
     plus = moved(plus, rx, ry)
@@ -106,27 +140,41 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     for index in range(STRAPS):
         x = snap(left + STRAP_INSET + index * step)
         canvas.rect("metal1", x, round(resistor_ring[3] - 0.3, 3), round(x + STRAP_WIDTH, 3), round(quad_ring[1] + 0.3, 3))
+    top_quad = moved(quad_ring, 0, rows[-1])
+    left, right = max(cascode_ring[0], top_quad[0]), min(cascode_ring[2], top_quad[2])
+    for x in (round(left + STRAP_INSET, 3), round(right - STRAP_INSET - STRAP_WIDTH, 3))[:CASCODE_STRAPS]:
+        canvas.rect("metal1", x, round(top_quad[3] - 0.3, 3), round(x + STRAP_WIDTH, 3), round(cascode_ring[1] + 0.3, 3))
     for tap in cascodes.anchors["taps"]:
         tap = moved(tap, sx, cy)
         canvas.rect("metal1", round(tap[0] + 0.02, 3), round(top_ring - 0.3, 3), round(tap[2] - 0.02, 3), round(tap[1] + 0.1, 3))
 
-    # PORTS
+    # SWITCH-TO-CASCODE NODES
+    # One metal1 strip from each switch's upper strip through its keeper's drain to its cascode's source.
     anchors = {}
+    for upper in UPPER:
+        below, above = moved(switches.anchors[upper], sx, sy), moved(cascodes.anchors[upper], sx, cy)
+        anchors[upper.lower()] = canvas.rect("metal1", below[0], below[1], below[2], above[3])
+
+    # PORTS
     for port in OUTPUTS:
         output = moved(cascodes.anchors[port], sx, cy)
         anchors[port] = (output[0], round(output[3] - 0.4, 3), output[2], output[3])
     for port in CONTROLS:
         control = moved(switches.anchors[port], sx, sy)
         anchors[port] = (control[0], control[1], control[2], round(control[1] + 0.4, 3))
+    for port in KEEPERS:
+        track = moved(keepers.anchors[port], sx, ky)
+        anchors[port] = (track[0], track[1], round(track[0] + 0.4, 3), track[3])
     anchors["VB"] = (base[0], max(base[1], round(base[3] - 0.6, 3)), base[2], base[3])
+    anchors["VCB"] = (vcb[0], vcb[1], round(vcb[0] + 0.4, 3), vcb[3])
     gate = moved(cascodes.anchors["VCAS"], sx, cy)
     anchors["VCAS"] = (gate[0], gate[1], round(gate[0] + 0.4, 3), gate[3])
+    rail = moved(keepers.anchors["VKEEP"], sx, ky)
+    anchors["VKEEP"] = (round(rail[2] - 0.4, 3), rail[1], rail[2], rail[3])
+    well = moved(switches.anchors["VNW"], sx, sy)
+    anchors["VNW"] = (well[0], well[1], round(well[0] + 0.4, 3), well[3])
     anchors["VSS"] = (round(quad_ring[0] + 0.02, 3), round(quad_ring[1] + 0.02, 3), round(quad_ring[0] + 0.38, 3), round(quad_ring[3] - 0.02, 3))
+    layers = {"VSS": "metal1", **{port: "metal3" for port in KEEPERS}}
     for port in UNIT_PORTS:
-        canvas.label(port, "metal1" if port == "VSS" else "metal2", anchors[port])
-
-    # SWITCH-TO-CASCODE NODES
-    for upper in UPPER:
-        below, above = moved(switches.anchors[upper], sx, sy), moved(cascodes.anchors[upper], sx, cy)
-        anchors[upper.lower()] = (below[0], below[1], below[2], above[3])
+        canvas.label(port, layers.get(port, "metal2"), anchors[port])
     return Block(name, module, canvas, UNIT_PORTS, anchors)

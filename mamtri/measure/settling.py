@@ -14,6 +14,7 @@ QUIET = 1e-6  # of VSW; a control this close to a rail is at rest, and the outpu
 TSUB = 3.125e-9
 CHARGE_LEAD = 0.5e-9  # the transition charge is counted from this long before the 50% point
 CONTROLS = {"v(swp)": "+1", "v(swn)": "-1", "v(swz)": "0"}
+KEEPERS = ["v(kp)", "v(kn)", "v(kz)"]  # keeper gate lines, each the complement of its control
 OUTPUTS = {"OUTP": "i(vsensep)", "OUTN": "i(vsensen)"}
 
 
@@ -76,7 +77,7 @@ def state_at(controls, index, level):
 
 
 def measure(plot):
-    missing = [name for name in ["time", *CONTROLS, *OUTPUTS.values(), "v(vsw)"] if name not in plot]
+    missing = [name for name in ["time", *CONTROLS, *KEEPERS, *OUTPUTS.values(), "v(vsw)"] if name not in plot]
     if missing:
         raise SettleError(f"plot {plot.name!r} lacks {', '.join(missing)}")
     if plot.complex:
@@ -89,6 +90,7 @@ def measure(plot):
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise SettleError("time is not rising")
     controls = {name: read(name) for name in CONTROLS}
+    keepers = [read(name) for name in KEEPERS]
     currents = {output: read(name) for output, name in OUTPUTS.items()}
     rail = read("v(vsw)")
     level = 0.5 * float(np.median(rail))
@@ -102,23 +104,30 @@ def measure(plot):
     first = state_at(controls, 0, level)
     if first is None:
         raise SettleError("no single control is low at the start")
-    # A state rests while every control is at a rail and exactly one is low. It ends where the next
-    # change starts to move any control, so the settled value and the settling search never see the
-    # next edge. An overlap (two low) or a gap (none low) that holds still is no rest of a state.
+    # A state rests while every control and keeper line is at a rail and exactly one control is low.
+    # It ends where the next change starts to move any of them, so the settled value and the settling
+    # search never see the next edge; a keeper turns off before its switch moves. An overlap (two low)
+    # or a gap (none low) that holds still is no rest of a state.
     lows = [np.abs(wave) < QUIET * rail for wave in controls.values()]
     highs = [np.abs(wave - rail) < QUIET * rail for wave in controls.values()]
-    quiet = np.all([low | high for low, high in zip(lows, highs)], axis=0) & (np.sum(lows, axis=0) == 1)
+    still = [(np.abs(wave) < QUIET * rail) | (np.abs(wave - rail) < QUIET * rail) for wave in keepers]
+    quiet = np.all([low | high for low, high in zip(lows, highs)] + still, axis=0) & (np.sum(lows, axis=0) == 1)
     edges = []
     before = first
     for number, (moment, after) in enumerate(events):
         following = events[number + 1][0] if number + 1 < len(events) else np.inf
+        # The rest is the longest still stretch before the next change. Keeper lines move just before
+        # and after their switches, and with no break between the two edges they leave single still
+        # points around each edge.
         still = np.nonzero(quiet & (time > moment) & (time < following))[0]
         if not len(still):
             raise SettleError(f"the controls never rest after {moment * 1e9:.3f} ns")
-        moving = np.nonzero(~quiet[still[0]:])[0]
-        end = time[still[0] + moving[0] - 1] if len(moving) else time[-1]
-        if end - moment < 2 * FINAL_WINDOW:
-            raise SettleError(f"the state after {moment * 1e9:.3f} ns lasts {(end - moment) * 1e9:.3f} ns, too short to settle")
+        runs = np.split(still, np.nonzero(np.diff(still) > 1)[0] + 1)
+        longest = max(runs, key=lambda run: time[run[-1]] - time[run[0]])
+        first, end = longest[0], time[longest[-1]]
+        if end - moment < 2 * FINAL_WINDOW or end - time[first] < FINAL_WINDOW:
+            raise SettleError(f"the state after {moment * 1e9:.3f} ns rests for {(end - time[first]) * 1e9:.3f} ns and lasts "
+                              f"{(end - moment) * 1e9:.3f} ns, too short to settle")
         final = {output: mean(time, wave, end - FINAL_WINDOW, end) for output, wave in currents.items()}
         edges.append(Edge(moment, before, after, end, {}, final))
         before = after

@@ -16,7 +16,8 @@ Every block of Mamtri is built from a small set of primitives in mamtri/primitiv
 | lv_mirror_p | mirror.lv_mirror(kind="pmos", w 4, l 1, fingers 2, ratio 2) | IN OUT S B | 8 sg13_lv_pmos in D O R O O R O D | 18.13 x 9.08 |
 | cmim_array | cmim.cmim_array(columns=2, rows=2, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 12 dummies around them | 34.28 x 34.28 |
 | cmim_array_wide | cmim.cmim_array(columns=4, rows=1, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 14 dummies around them | 49.08 x 26.88 |
-| switch_triple | mos.switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N | 3 sg13_lv_pmos, each in its own n-well on its UPP, UPN or UPZ | 10.30 x 5.53 |
+| switch_triple | mos.switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N VNW | 3 sg13_lv_pmos in one n-well on VNW | 10.30 x 5.20 |
+| keeper_triple | mos.keeper_triple(w 0.5, l 0.5) | UPP UPN UPZ SWP SWN SWZ VKEEP | 3 sg13_hv_pmos in one n-well on VKEEP | 10.41 x 3.30 |
 | cascode_triple | mos.cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.80 x 5.00 |
 | guard_ring | rings.guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
 | dummy_edge | rppd.rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
@@ -49,11 +50,13 @@ cmim_array draws columns x rows live MIM units (Metal5 bottom plate, TopMetal1 t
 
 Canvas.stack climbs to TopMetal1 with the cut rules of the SG13G2 layout rules (Via3 and Via4 as Via2, TopVia1 0.42 um cuts at 0.42 um), and a block of more than 3 x 3 vias or 4 x 4 contacts is drawn at the wider spacing of V*.b1 and Cnt.b1. Every Via4 keeps 0.81 um from the MIM (MIM.i of Magic's rules), which the KLayout deck does not check.
 
-## Switch and cascode triples
+## Switch, keeper and cascode triples
 
-switch_triple draws three one-finger sg13_lv_pmos switches at a 3.25 um pitch, with their collector-side strips joined by a metal2 bar (COL). Each switch has an n-well of its own, tied through a one-contact n-tap on its upper strip (UPP, UPN or UPZ), so the bulk of a conducting switch is its source. The n-tap sits just above the device on the strip, and the well is the PCell's own well grown over it. Wells on different nets keep the 1.8 um of NW.b1 between them, and switch_triple refuses a length whose wells would come closer.
+switch_triple draws three one-finger sg13_lv_pmos switches at a 3.25 um pitch, with their collector-side strips joined by a metal2 bar (COL). The three switches share one n-well on the DC rail VNW, so no well junction sits on a switching node. An n-tap in each of the two gaps between the switches, above the collector bar, joins the well to a metal2 rail (VNW) that runs over the devices. The well needs a tap for any switch width, so the taps are placed from the collector bar and the well grows over them where the device is short.
 
-cascode_triple draws three sg13_hv_nmos under one thick-oxide region at the same pitch. Each source strip lines up with the upper strip of the switch below it, so the unit cell joins the two with one straight metal1 strip.
+keeper_triple draws three sg13_hv_pmos keepers (0.5 um by 0.5 um) at the same pitch in one n-well on VKEEP, under the PCells' thick oxide. Each drain strip lines up with the upper strip of the switch below it. Every source strip is joined on metal1 to a via landing on its right and on to a metal2 rail (VKEEP), and an n-tap sits in each gap between the keepers. No tap goes right of the last keeper, because the well around it would reach the cascodes' substrate tap. Each gate drops on metal2 to a metal3 track of its own, and the three tracks run across all three columns, so every switch-to-cascode node is crossed by every keeper line alike. The drops all reach the lowest track for the same reason, and only the via2 of each drop differs between the columns.
+
+cascode_triple draws three sg13_hv_nmos under one thick-oxide region at the same pitch. Each source strip lines up with the upper strip of the switch below it, so the unit cell joins switch, keeper and cascode with one straight metal1 strip.
 
 ## Guard ring and dummy edge
 
