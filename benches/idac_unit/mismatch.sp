@@ -2,11 +2,9 @@ idac_unit mismatch: 20 instances of the cell, each in +1 into its own OUTP, with
 .include $ROOT/benches/idac_unit/bias.inc
 
 * CONVERGENCE
-* The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian
-* singular, and plain Newton on 21 cells spends half a minute before gmin stepping takes over. We
-* start with gmin stepping and tie every node to ground through 1 TOhm, which moves a 20 uA cell by
-* less than 1e-7 of its current.
-.option noopiter rshunt=1e12
+* Plain Newton on 21 cells spends half a minute on a singular first Jacobian before gmin stepping
+* takes over, so we start with gmin stepping.
+.option noopiter
 
 * CONTROLS IN +1
 * The controls come from VDD logic levels (high = off) through an ideal level shifter to the VSS / VSW

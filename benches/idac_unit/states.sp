@@ -2,12 +2,9 @@ idac_unit states: operating points, zero-state current and VCE with the bench bi
 .include $ROOT/benches/idac_unit/bias.inc
 
 * CONVERGENCE
-* The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian
-* singular, and plain Newton lost the -1 point of the cell with the planted dump short at ff_cold. We
-* tie every node to ground through 1 TOhm, which adds 1.65 pA to each output's reading, 8e-6% of a
-* unit. Starting with gmin stepping (noopiter) instead took the power-up ramp at ss_cold into a
-* state with 1.72 V across the replica's on switch.
-.option rshunt=1e12
+* Plain Newton is kept here, with the 1 TOhm to ground of every bench. Starting with gmin stepping
+* (noopiter) took the power-up ramp at ss_cold into a state with 1.72 V across the replica's on
+* switch.
 
 * CELL AND FEEDS
 xdut outp outn dump swp swn swz kp kn kz vb vcbdut vcas vkeep vnw 0 idac_unit

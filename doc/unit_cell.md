@@ -131,7 +131,7 @@ The figures follow the Verification section of the plan:
 - sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
 - lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3). The same check prints hv_vmax and hv_over for the sg13_hv devices against 3.3 V. It counts the bench bias's follower and mirror, whose drains sit on VHV (3.63 V at the ff corners), and gates nothing.
 
-The states, noise and mismatch decks start each operating point with gmin stepping (`.option noopiter`). The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian singular, and plain Newton lost the -1 point of the cell with the planted dump short at ff_cold and the noise bench's point at ff_cold. The mismatch and noise decks also tie every node to ground through 1 TOhm (`rshunt`), which moves a 20 uA cell by less than 1e-7 of its current and adds 0.13 fA/rtHz of noise.
+Every bench ties every node to ground through 1 TOhm (rshunt in the spice options of signoff/idac_unit.toml). The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian singular, and without that path the operating points of the rout and noise benches were lost at ff_cold and the -1 point of the cell with the planted dump short at ff_cold. The 1 TOhm adds 1.65 pA to an output's reading (8e-6% of a unit), lowers a 4 GOhm chord by 0.4% and adds 0.13 fA/rtHz of noise. The mismatch deck also starts with gmin stepping (noopiter), because plain Newton on 21 cells spends half a minute on the singular start. The states deck keeps plain Newton, because starting with gmin stepping took its power-up ramp at ss_cold into a state with 1.72 V across the replica's on switch (see Power-up below).
 
 ### Bench bias
 
@@ -214,6 +214,10 @@ The output keeps its headroom. With OUTP at 1.35 V the output cascode keeps casc
 | Corner | VNW | Zero state (%) | VCE max (V) | lv_vmax (V) |
 |---|---|---|---|---|
 | see the run | | | | |
+
+## Power-up
+
+The states bench's ramp brings VHV up over 10 us and IREF from 2 us to 12 us, with the bench bias's lines following VB and VNW taken from VHV up to its 1.55 V. On the path that the sign-off run takes, the largest sg13_lv voltage over the ramp is 1.59 V (ss_hot) and the largest VCE 1.09 V. The ramp is not unique, though. A run at ss_cold that started its operating points with gmin stepping (noopiter) took the ramp into a state in which the replica's on switch had 1.72 V from drain to gate at 10.5 us and VCE reached 1.47 V. That is the hazard of finding 32 of the plan's review: an on path without current floats up towards VCAS less a threshold while its switch gate sits at VSS. The bench bias has no start-up order beyond its lines following VB, so the bias block must bring VCAS up only once the current flows, and its power-up bench must show it at every corner (idac:bias:startup).
 
 ## Hand checks
 
