@@ -193,7 +193,7 @@ One reviewer with the requirements and the plan read the move of the switch well
      - sg13_lv_nmos keeper with its gate at VSW while its path is off: 0.16 V to 0.38 V over 1.65 V
      - serious
      - A keeper whose every terminal pair stays inside its own limit
-     - The keepers are sg13_hv_pmos (0.5 um by 0.5 um) with source and well on VKEEP and the gate on the complement of the path's control. The device voltage check (doc/checks.md) judges them against 3.3 V in every state and edge, and no cell device comes near it
+     - The keepers are sg13_hv_pmos (0.5 um by 0.5 um) with source and well on VKEEP and the gate on the complement of the path's control. The device voltage check (doc/checks.md) judges them against 3.3 V in every state and edge, and the cell's hv devices reach 2.32 V at most (a cascode's gate to bulk at ss_cold)
    * - 27
      - ss_hot, static code: 40 keepers return about 68 nA into VKEEP
      - minor

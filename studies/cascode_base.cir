@@ -1,7 +1,7 @@
 idac_unit sink cascode alone: base current as a share of collector current at the tt operating point
 * Run by "make study-cascode-base". One kit npn13G2 (Nx = 1) with its terminals held at the voltages
-* that the states bench printed for the cell's sink cascode in +1 at tt: base on VCB, collector on sw,
-* emitter on col. The states bench reports the same ratio as cascode_base_pct.
+* of the cell's sink cascode at the states bench's +1 operating point at tt (states.raw): base on
+* VCB, collector on sw, emitter on col. The states bench reports the same ratio as cascode_base_pct.
 .lib cornerHBT.lib hbt_typ
 .param vbase=1.63325 vcollector=1.02959 vemitter=0.88757
 

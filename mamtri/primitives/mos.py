@@ -46,6 +46,15 @@ def fingers(layout, device):
     return Fingers(centre(strips[0]), centre(strips[1]), centre(gates[0]), gates[0][1], oxide[0] if oxide else None)
 
 
+def hv_device(layout, pcell, width, length):
+    """A one-finger thick-oxide PCell and where it put its strips, gate and oxide."""
+    device = kit.pcell(layout, pcell, w=f"{width}u", l=f"{length}u", ng="1")
+    shape = fingers(layout, device)
+    if shape.oxide is None:
+        raise DrawError(f"{device.name}: no thick-oxide box in the hv PCell")
+    return device, shape
+
+
 def gate_contact(canvas, centre, bottom, length):
     """Poly pad below a gate ending at y = bottom, with Cont, metal1 and a via1 to metal2."""
     half = max(0.15, round(length / 2, 3))
@@ -130,10 +139,7 @@ def keeper_triple(layout, name="keeper_triple", width=0.5, length=0.5, drain_str
     ports = UPPER + KEEPERS + ["VKEEP"]
     module = schematic.module(name, ports)
     canvas = Canvas.new(layout, name)
-    device = kit.pcell(layout, "pmosHV", w=f"{width}u", l=f"{length}u", ng="1")
-    shape = fingers(layout, device)
-    if shape.oxide is None:
-        raise DrawError(f"{device.name}: no thick-oxide box in the hv PCell")
+    device, shape = hv_device(layout, "pmosHV", width, length)
     activ = union(layer_boxes(device, layout, "activ"))
     implant = union(layer_boxes(device, layout, "psd"))
     own = union(layer_boxes(device, layout, "nwell"))
@@ -210,10 +216,7 @@ def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source
     ports = OUTPUTS + UPPER + ["VCAS", "VSS"]
     module = schematic.module(name, ports)
     canvas = Canvas.new(layout, name)
-    device = kit.pcell(layout, "nmosHV", w=f"{width}u", l=f"{length}u", ng="1")
-    shape = fingers(layout, device)
-    if shape.oxide is None:
-        raise DrawError(f"{device.name}: no thick-oxide box in the hv PCell")
+    device, shape = hv_device(layout, "nmosHV", width, length)
 
     # DEVICES
     origins = [round(index * COLUMN_PITCH + source_strip - shape.lower, 3) for index in range(3)]

@@ -123,13 +123,13 @@ The benches in benches/idac_unit/ are plain ngspice decks that `signoff run sign
 The controls come from VDD logic levels through an ideal level shifter to the VSS / VSW swing, standing in for the switch drivers. Each keeper line is the complement of its own control, timed break-before-make by keep_gap (0 by default) against its own switch: it rises, turning its keeper off, ending keep_gap before its switch starts to turn on, and it falls only keep_gap after its switch is off. In the states bench the same timing applies to the two turn-off transients.
 
 The figures follow the Verification section of the plan:
-- i_zero_pct is the larger of the DC value (the larger current into OUTP or OUTN with the cell in 0) and the transient value (the mean current into the output that was left, from 1.2 ns to 62.5 ns after the edge, for both edges), as a share of the +1 current. The turn-off transients use a 20 ps maximum step. One run at ss_hot with the 2 ps step of the settle bench read the transient value as 0.000739% against 0.000746% with 20 ps, 1% lower.
+- i_zero_pct is the larger of the DC value (the larger current into OUTP or OUTN with the cell in 0) and the transient value (the mean current into the output that was left, from 1.2 ns to 62.5 ns after the edge, for both edges), as a share of the +1 current. The turn-off transients use a 20 ps maximum step. One run of the states deck of commit c21e16c at ss_hot with the 2 ps step of the settle bench read the transient value as 0.000739% against 0.000746% with 20 ps, 1% lower.
 - vce_max is the largest VCE of the cell's and the replica's npn13G2, the sink cascodes included, over every operating point and the whole ramp.
 - cascode_vce_mv is the smallest VCE of the sink cascode (sw minus col) over +1, -1 and 0, and cascode_base_pct its base current in +1, taken from VCB through a sense source, as a share of the unit current.
 - t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. mamtri.measure.settling measures it from the waveform after each run. A state rests only while every control and every keeper line sits at a rail and one control is low, and its settled value is the mean over the last 0.5 ns of the longest such stretch, so no keeper edge of the next change enters it. A step of more than the band between two points also counts as unsettled, so ringing never reads as settled.
 - q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges (from 0.5 ns before the edge to Tsub after it, against an ideal step) as a share of I Tsub.
 - sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
-- lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3). The same check prints hv_vmax and hv_over for the sg13_hv devices against 3.3 V. It counts the bench bias's follower and mirror, whose drains sit on VHV (3.63 V at the ff corners), and gates nothing.
+- lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3). The same check prints hv_vmax and hv_over for the sg13_hv devices against 3.3 V and gates nothing. The devices that it counts over 3.3 V are the bench bias's two followers, whose drains sit on VHV (3.63 V at the ff corners). The cell's own hv devices reach 2.32 V at most, a cascode's gate to bulk at ss_cold, read from the states and settle runs at ff_hot and ss_cold of the sign-off run.
 
 Every bench ties every node to ground through 1 TOhm (rshunt in the spice options of signoff/idac_unit.toml). The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian singular, and without that path the operating points of the rout and noise benches were lost at ff_cold and the -1 point of the cell with the planted dump short at ff_cold. The 1 TOhm adds 1.65 pA to an output's reading (8e-6% of a unit), lowers a 4 GOhm chord by 0.4% and adds 0.13 fA/rtHz of noise. The mismatch deck also starts with gmin stepping (noopiter), because plain Newton on 21 cells spends half a minute on the singular start. The states deck keeps plain Newton, because starting with gmin stepping took its power-up ramp at ss_cold into a state with 1.72 V across the replica's on switch (see Power-up below).
 
@@ -152,15 +152,15 @@ The replica takes OUTN so that the planted dump_shorted fault, which moves the d
 
 ## Figures over corners
 
-From `signoff run signoff/idac_unit.toml` on the commit that brought this cell, on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt.
+From `signoff run signoff/idac_unit.toml` on commit 1bc3699, on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt. The run on commit c21e16c, before the 1 TOhm to ground, gave the same figures to within 0.5% except the zero-state row, which the 1 TOhm raised at every corner (0.00075% then at ss_hot).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | settle, t_settle_ns (ns) | 1.2 max | 0.495 | 0.448 | 0.661 | 0.395 | 0.583 | met |
-| zero_state, i_zero_pct (%) | 0.01 max | 8.7e-6 | 1.2e-5 | 0.00075 | 1.0e-5 | 0.00064 | met |
-| rout, rout_mohm (MOhm) | 5 min | 636 | 1330 | 100 | 4077 | 308 | met |
+| zero_state, i_zero_pct (%) | 0.01 max | 1.8e-5 | 1.5e-5 | 0.00077 | 1.6e-5 | 0.00065 | met |
+| rout, rout_mohm (MOhm) | 5 min | 635 | 1326 | 100 | 4038 | 307 | met |
 | noise, in_1mhz_pa (pA/rtHz) | 2 max | 1.336 | 1.139 | 1.443 | 1.254 | 1.582 | met |
-| vce, vce_max (V) | 1.5 max | 1.090 | 1.036 | 1.082 | 0.885 | 0.929 | met |
+| vce, vce_max (V) | 1.5 max | 1.091 | 1.036 | 1.081 | 0.884 | 0.928 | met |
 | asym, q_asym_pct (%, stretch) | 2 max | 0.0213 | 0.0215 | 0.0216 | 0.0219 | 0.0209 | met |
 | mismatch, sigma_pct (%) | 0.5 max, every sample | 0.173 to 0.355 over 40 samples, worst in sample 24 | | | | | met |
 | lv_voltage, lv_vmax (V), own row | 1.65 max | 1.550 | 1.550 | 1.587 | 1.550 | 1.550 | met |
@@ -176,17 +176,16 @@ Other figures that the same run printed:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Zero-state current, DC value (%) | 1.4e-6 | 1.6e-6 | 0.00075 | 5.0e-8 | 0.00064 |
-| Zero-state current, transient value (%) | 8.7e-6 | 1.2e-5 | 0.00075 | 1.0e-5 | 0.00063 |
-| Off current 0.5 ns after +1 to 0 (nA) | 2.9 | 1.8 | 11.8 | 0.32 | 6.5 |
+| Zero-state current, DC value (%) | 1.8e-5 | 1.5e-5 | 0.00077 | 1.6e-5 | 0.00065 |
+| Zero-state current, transient value (%) | 1.1e-5 | 8.3e-6 | 0.00076 | 9.8e-6 | 0.00065 |
+| Current out of OUTP 0.5 ns after +1 to 0 (nA) | 2.9 | 1.8 | 11.8 | 0.32 | 6.5 |
 | VB - V(col) in +1 (mV) | 100.1 | 100.9 | 99.5 | 100.7 | 98.8 |
 | VCAS - VKEEP (mV) | 461 | 526 | 557 | 362 | 385 |
 | VSW above the highest off node (mV) | 300 | 300 | 300 | 300 | 300 |
 | Sink cascode base current (% of the unit) | 0.135 | 0.126 | 0.417 | 0.039 | 0.133 |
-| Rout from 1.35 V to 1.65 V (MOhm) | see below | | | | |
 | Noise of the cell alone on a quiet VB (pA/rtHz) | 0.984 | 0.848 | 1.070 | 0.920 | 1.149 |
 
-The zero-state current is now set by the DC leakage of the off paths. At ss_hot the +1 to 0 step still leaves 11.8 nA flowing into OUTP 0.5 ns after the edge, while the keeper pulls the node up to VKEEP, but from 3 ns on the current sits at its DC level of 0.15 nA. Without keepers it was 18 nA at 3 ns and 5.1 nA at 20 ns, and the transient value was 0.026% (doc/design_review.rst, finding 21). The DC value at ss_hot is the off cascodes' leakage with VCAS 0.56 V above VKEEP. The plan's rule of about 0.4 V for a held VCAS - VKEEP (finding 33) concerns a bias that holds the difference, and this bench derives VKEEP from VB instead, so the difference follows the corner.
+The zero-state current is now set by the DC leakage of the off paths. At ss_hot the +1 to 0 step drives 11.8 nA back out of OUTP 0.5 ns after the edge, through the cascode's capacitance while the keeper pulls the node up to VKEEP, and from 3 ns on the current sits at its DC level of 0.15 nA. At the cold corners and at tt the DC values are mostly the 1.65 pA that the 1 TOhm to ground draws from each output. Without keepers it was 18 nA at 3 ns and 5.1 nA at 20 ns, and the transient value was 0.026% (doc/design_review.rst, finding 21). The DC value at ss_hot is the off cascodes' leakage with VCAS 0.56 V above VKEEP. The plan's rule of about 0.4 V for a held VCAS - VKEEP (finding 33) concerns a bias that holds the difference, and this bench derives VKEEP from VB instead, so the difference follows the corner.
 
 The bench bias adds 0.35 pA/rtHz to 0.43 pA/rtHz to the noise figure, mostly the flicker noise of the second follower. That is a property of the bench bias, whose follower runs at 20 uA and is no design for noise, and the bias block has its own VB noise target.
 
@@ -198,22 +197,29 @@ The sink cascode runs at 134 mV to 152 mV of VCE over the corners, with its base
 |---|---|---|---|---|---|---|
 | Base current (% of collector current) | 0.654 | 0.229 | 0.148 | 0.136 | 0.131 | 0.130 |
 
-As a second simulation of the states bench's cascode_base_pct, the same study sets the device's base, collector and emitter to the voltages that the states bench printed for the cell's sink cascode in +1 at tt (1.633 V, 1.030 V and 0.888 V). It takes 27.13 nA of base current at 20.03 uA, 0.1354% of the collector current, against cascode_base_pct = 0.1354% in the bench. With the base-collector junction at 0 V the same device has a beta of 774 (0.129%), so the forward junction adds about 5%. The base current is largest at ss_hot (0.42%), where beta is lowest. In the bias the replica takes its own cascode's base current from VCB as well, so the unit current that reaches the output follows IREF (19.89 uA to 20.14 uA in the bench_unit rows).
+As a second simulation of the states bench's cascode_base_pct, the same study sets the device's base, collector and emitter to the voltages of the cell's sink cascode at the states bench's +1 operating point at tt (1.633 V, 1.030 V and 0.888 V, read from states.raw). It takes 27.13 nA of base current at 20.03 uA, 0.1354% of the collector current, against cascode_base_pct = 0.1355% in the sign-off run on commit 1bc3699. With the base-collector junction at 0 V the same device has a beta of 774 (0.129%), so the forward junction adds about 5%. The base current is largest at ss_hot (0.42%), where beta is lowest. In the bias the replica takes its own cascode's base current from VCB as well, so the unit current that reaches the output follows IREF (19.89 uA to 20.14 uA in the bench_unit rows).
 
-The output keeps its headroom. With OUTP at 1.35 V the output cascode keeps cascode_vds_mv of drain-source voltage and the chord from 1.35 V to 1.65 V stays in the hundreds of MOhm at every corner (Rout at the low end table below). The planning runs had found 4 mV of margin above saturation at ss_cold. Here the sw level sits lower, because the switch drops only a few mV at the cold corners.
+The output keeps its headroom. The rout bench prints the chord from 1.35 V to 1.65 V (rout_low_mohm) and the output cascode's drain-source voltage with the output at 1.35 V (cascode_vds_mv), the smaller of the two paths each. The low chord is the smaller of the two chords at every corner, so it is the rout figure itself.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Rout from 1.35 V to 1.65 V (MOhm) | see the run | | | | |
-| Output cascode VDS with the output at 1.35 V (mV) | see the run | | | | |
+| Rout from 1.35 V to 1.65 V (MOhm) | 635 | 1326 | 100 | 4038 | 307 |
+| Output cascode VDS with the output at 1.35 V (mV) | 306 | 201 | 383 | 260 | 458 |
+
+The planning runs had found only 4 mV above saturation at ss_cold with OUTP at 1.35 V. Here the cascode keeps 201 mV there and the chord stays at 1.3 GOhm, so neither the collector margin, the RE drop nor the sw level had to move. The cold corners are the tightest, because VBE, and with it every node above the emitter, is highest there.
 
 ## Well rail
 
-`make study-well-rail` runs the states bench at ss_hot and ff_hot with VNW at both ends of its window, 0.3 V below the off nodes (VB + 0.65 V - 0.3 V) and 1.65 V.
+`make study-well-rail` runs the states bench at ss_hot and ff_hot with VNW at both ends of its window, 0.3 V below the off nodes that the keepers hold (VB + 0.65 V - 0.3 V) and 1.65 V. From the run on commit 1bc3699:
 
-| Corner | VNW | Zero state (%) | VCE max (V) | lv_vmax (V) |
-|---|---|---|---|---|
-| see the run | | | | |
+| Corner | VNW (V) | Off nodes (V) | Zero state (%) | VCE max (V) | sg13_lv max (V) |
+|---|---|---|---|---|---|
+| ss_hot | 1.247 | 1.547 | 0.00069 | 0.918 | 1.587 |
+| ss_hot | 1.650 | 1.547 | 0.00080 | 1.081 | 1.650 |
+| ff_hot | 1.168 | 1.468 | 0.00058 | 0.834 | 1.470 |
+| ff_hot | 1.650 | 1.468 | 0.00068 | 0.928 | 1.650 |
+
+At both ends the zero-state row holds with a wide margin, so the window's floor of 0.3 V below the off nodes costs nothing at the hot corners. At 1.65 V the on switch has 1.65 V from gate to bulk, the limit itself, and the device voltage check counts it as reaching the limit (lv_over = 2). The bias must therefore hold VNW below 1.65 V by its own tolerance, and 1.55 V leaves 0.1 V. The zero-state current rises by 15% from the bottom of the window to its top, because the off switches' drain junctions to the well are reverse-biased further.
 
 ## Power-up
 
