@@ -121,7 +121,7 @@ def measure(plot):
         # points around each edge.
         still = np.nonzero(quiet & (time > moment) & (time < following))[0]
         if not len(still):
-            raise SettleError(f"the controls never rest after {moment * 1e9:.3f} ns")
+            raise SettleError(f"the controls and keeper lines never rest after {moment * 1e9:.3f} ns")
         runs = np.split(still, np.nonzero(np.diff(still) > 1)[0] + 1)
         longest = max(runs, key=lambda run: time[run[-1]] - time[run[0]])
         first, end = longest[0], time[longest[-1]]
