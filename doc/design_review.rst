@@ -238,7 +238,7 @@ One reviewer with the requirements and the plan read the sink cascode, keeper an
      - Power-up with VCAS raised on IREF while VNW follows a low VB: 0.42 mA to 0.82 mA into VNW, or up to 1.9 V VCE on the sink cascode
      - serious
      - Power-up order of VNW, VKEEP, VCB and VCAS
-     - Open: idac:bias:startup and idac_bias:* (row startup)
+     - The states bench's ramp with the bench bias, whose lines only follow VB, showed the hazard: on the sign-off path the sg13_lv voltages stay at 1.59 V or less, but a run that started with gmin stepping took the ramp at ss_cold into a state with 1.72 V across the replica's on switch (doc/unit_cell.md, Power-up). Open: idac:bias:startup and idac_bias:* (row startup)
    * - 33
      - VCAS - VKEEP held at its tt value gives 0.61 nA per off path at ff_hot, 6.6 nA to 22 nA at the ss value
      - minor
