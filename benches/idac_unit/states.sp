@@ -41,6 +41,7 @@ bkz kz 0 v = v(vsw) * (1 - v(logickz) / {vdd})
 set filetype=ascii
 set appendwrite
 define max2(a, b) (a + b + abs(a - b)) / 2
+define min2(a, b) (a + b - abs(a - b)) / 2
 define vcepair(d, r) max2(vecmax(d), vecmax(r))
 define vceall(dc, de, ds, rc, re, rs) max2(vcepair(dc - de, rc - re), vcepair(ds - dc, rs - rc))
 
@@ -157,7 +158,6 @@ let vce_max = max2(max2(max2($vce1, $vce2), max2($vce3, $vce4)), max2($vce5, $vc
 let dump_mv = 1000 * max2(max2(max2($dump1, $dump2), max2($dump3, $dump4)), max2(max2($dump5, $dump6), max2($dump7, $dump8)))
 let vsw_margin_mv = 1000 * ($vsw - max2(max2($off1, $off2), $off3))
 let vb_col_mv = 1000 * $vbcol
-define min2(a, b) (a + b - abs(a - b)) / 2
 let cascode_vce_mv = 1000 * min2(min2($cascode1, $cascode2), $cascode3)
 let cascode_base_pct = 100 * $base / $unit
 let vcas_keep_mv = 1000 * $caskeep

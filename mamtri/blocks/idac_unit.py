@@ -20,7 +20,6 @@ RISER_WIDTH = 1.0  # node sw from the sink cascode's collector bus up to the swi
 VCB_REACH = 0.8  # VCB port beyond the sink cascode's ring
 OXIDE_TO_NACTIV = 0.62  # NW.d1, keeper well to the cascodes' diffusion
 OXIDE_SPACE = 0.86  # TGO.e, keeper oxide to cascode oxide
-CASCODE_STRAPS = 2  # metal1 from the sink cascode's ring to the top quad's ring
 
 # SIZE LIMITS (um)
 # Under 0.5 um the collector bar of the switches comes within M2.b of the gate pads.
@@ -61,10 +60,11 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
 
     # FLOORPLAN
     # Neighbouring quads share one side of their rings. The sink cascode's ring sits one gap above the
-    # top quad's, because its contacts would not line up with the quad's on a shared side. The resistor hangs below the lowest quad with its PLUS under the emitter trunk. The
-    # collector trunk rises between the sink cascode and its right dummy to the cascode's emitter, and
-    # the switches sit above the cascode's collector with the right end of their collector bar on it,
-    # outside the three output columns.
+    # top quad's, because its contacts would not line up with the quad's on a shared side. The
+    # resistor hangs below the lowest quad with its PLUS under the emitter trunk. The collector trunk
+    # rises between the sink cascode and its right dummy to the cascode's emitter, and the switches sit
+    # above the cascode's collector with the right end of their collector bar on it, outside the three
+    # output columns.
     quad_ring = quad.anchors["ring"]
     pitch = round(quad_ring[3] - quad_ring[1] - TAP_WIDTH, 3)
     rows = [round(index * pitch, 3) for index in range(quads)]
@@ -79,7 +79,7 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     cascode_ring = sink_cascode.anchors["ring"]
     qx = round(centre - NPN_PITCH_X, 3)
     qy = round(rows[-1] + quad_ring[3] + BLOCK_GAP - cascode_ring[1], 3)
-    top_ring = round(qy + sink_cascode.anchors["ring"][3], 3)
+    top_ring = round(qy + cascode_ring[3], 3)
     sx = snap(centre - switches.anchors["COL"][2] + RISER_WIDTH / 2)
     sy = round(top_ring + BLOCK_GAP - switches.box[1], 3)
     ky = round(sy + switches.anchors["well"][3] + WELL_SPACE - keepers.anchors["well"][1], 3)
@@ -122,8 +122,8 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
 
     # CASCODE BASE
     cascode_base = moved(sink_cascode.anchors["B"], qx, qy)
-    cascode_ring = moved(cascode_ring, qx, qy)
-    vcb = canvas.rect("metal2", round(cascode_ring[0] - VCB_REACH, 3), cascode_base[1], cascode_base[2], cascode_base[3])
+    placed_ring = moved(cascode_ring, qx, qy)
+    vcb = canvas.rect("metal2", round(placed_ring[0] - VCB_REACH, 3), cascode_base[1], cascode_base[2], cascode_base[3])
 
     # EMITTER TRUNK
     plus = moved(plus, rx, ry)
@@ -141,9 +141,9 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
         x = snap(left + STRAP_INSET + index * step)
         canvas.rect("metal1", x, round(resistor_ring[3] - 0.3, 3), round(x + STRAP_WIDTH, 3), round(quad_ring[1] + 0.3, 3))
     top_quad = moved(quad_ring, 0, rows[-1])
-    left, right = max(cascode_ring[0], top_quad[0]), min(cascode_ring[2], top_quad[2])
-    for x in (round(left + STRAP_INSET, 3), round(right - STRAP_INSET - STRAP_WIDTH, 3))[:CASCODE_STRAPS]:
-        canvas.rect("metal1", x, round(top_quad[3] - 0.3, 3), round(x + STRAP_WIDTH, 3), round(cascode_ring[1] + 0.3, 3))
+    left, right = max(placed_ring[0], top_quad[0]), min(placed_ring[2], top_quad[2])
+    for x in (round(left + STRAP_INSET, 3), round(right - STRAP_INSET - STRAP_WIDTH, 3)):
+        canvas.rect("metal1", x, round(top_quad[3] - 0.3, 3), round(x + STRAP_WIDTH, 3), round(placed_ring[1] + 0.3, 3))
     for tap in cascodes.anchors["taps"]:
         tap = moved(tap, sx, cy)
         canvas.rect("metal1", round(tap[0] + 0.02, 3), round(top_ring - 0.3, 3), round(tap[2] - 0.02, 3), round(tap[1] + 0.1, 3))

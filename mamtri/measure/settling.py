@@ -109,9 +109,8 @@ def measure(plot):
     # search never see the next edge; a keeper turns off before its switch moves. An overlap (two low)
     # or a gap (none low) that holds still is no rest of a state.
     lows = [np.abs(wave) < QUIET * rail for wave in controls.values()]
-    highs = [np.abs(wave - rail) < QUIET * rail for wave in controls.values()]
-    still = [(np.abs(wave) < QUIET * rail) | (np.abs(wave - rail) < QUIET * rail) for wave in keepers]
-    quiet = np.all([low | high for low, high in zip(lows, highs)] + still, axis=0) & (np.sum(lows, axis=0) == 1)
+    at_rail = [(np.abs(wave) < QUIET * rail) | (np.abs(wave - rail) < QUIET * rail) for wave in [*controls.values(), *keepers]]
+    quiet = np.all(at_rail, axis=0) & (np.sum(lows, axis=0) == 1)
     edges = []
     before = first
     for number, (moment, after) in enumerate(events):
@@ -124,9 +123,9 @@ def measure(plot):
             raise SettleError(f"the controls and keeper lines never rest after {moment * 1e9:.3f} ns")
         runs = np.split(still, np.nonzero(np.diff(still) > 1)[0] + 1)
         longest = max(runs, key=lambda run: time[run[-1]] - time[run[0]])
-        first, end = longest[0], time[longest[-1]]
-        if end - moment < 2 * FINAL_WINDOW or end - time[first] < FINAL_WINDOW:
-            raise SettleError(f"the state after {moment * 1e9:.3f} ns rests for {(end - time[first]) * 1e9:.3f} ns and lasts "
+        start, end = time[longest[0]], time[longest[-1]]
+        if end - moment < 2 * FINAL_WINDOW or end - start < FINAL_WINDOW:
+            raise SettleError(f"the state after {moment * 1e9:.3f} ns rests for {(end - start) * 1e9:.3f} ns and lasts "
                               f"{(end - moment) * 1e9:.3f} ns, too short to settle")
         final = {output: mean(time, wave, end - FINAL_WINDOW, end) for output, wave in currents.items()}
         edges.append(Edge(moment, before, after, end, {}, final))

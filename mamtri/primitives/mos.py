@@ -4,19 +4,18 @@ from mamtri import kit, schematic
 from mamtri.draw import Block, Canvas, DrawError, layer_boxes, moved, snap, snap_up, union
 
 # SWITCH AND CASCODE COLUMNS
-COLUMN_PITCH = 3.25  # leaves NW.b1 between the switch wells
+COLUMN_PITCH = 3.25  # one output path of switch, keeper and cascode
 WELL_SPACE = 1.8  # NW.b1, p-well between n-wells on different nets
 TIE_SIDE = (0.40, 0.36)  # one contact, over the 0.122 um2 of Act.d
 TIE_ENCLOSURE = 0.24  # NW.e
 TIE_ENCLOSURE_OXIDE = 0.62  # NW.e1, a tie inside thick oxide
-OXIDE_OVER_ACTIV = 0.27  # TGO.a
 TIE_ABOVE_BAR = 0.4  # switch well tap from the middle of the collector bar, M2.b from the bar
-TRACK_WIDTH = 0.3
 DRAIN_REACH = 0.2  # keeper drain strip beyond its diffusion, for M1.d on the cell alone
+LANDING = 0.3  # metal1 for one via1
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.55
 TRACK_DROP = 0.3  # first keeper track below the gate pads
 TRACK_REACH = 1.5  # gate tracks and VKEEP rail left of the first keeper
-LANDING = 0.3  # metal1 for one via1
-TRACK_PITCH = 0.55
 PSD_TIE_SPACE = 0.03  # pSD.d1, pSD to N+Activ inside the well
 ACTIV_SPACE = 0.21
 PATHS = ["P", "N", "Z"]
