@@ -20,6 +20,7 @@ BLOCKS = {
     "switch_triple": mos.switch_triple,
     "cascode_triple": mos.cascode_triple,
     "keeper_triple": mos.keeper_triple,
+    "cascode_gates": mos.cascode_gates,
     "lv_mirror_n": partial(mirror.lv_mirror, name="lv_mirror_n", kind="nmos", width=2.0, length=1.0, fingers=2, ratio=1),
     "lv_mirror_p": partial(mirror.lv_mirror, name="lv_mirror_p", kind="pmos", width=4.0, length=1.0, fingers=2, ratio=2),
     "guard_ring": rings.guard_rings,

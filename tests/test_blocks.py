@@ -63,6 +63,7 @@ def test_unit_devices(unit):
     assert per_module["idac_unit_switches"]["sg13_lv_pmos"] == 3
     assert per_module["idac_unit_keepers"]["sg13_hv_pmos"] == 3
     assert per_module["idac_unit_cascodes"]["sg13_hv_nmos"] == 3
+    assert per_module["idac_unit_gates"]["sg13_hv_pmos"] == 6
     assert per_module["idac_unit"]["idac_unit_npn_quad"] == 3
     assert per_module["idac_unit"]["idac_unit_npn_cascode"] == 1
 
@@ -77,7 +78,7 @@ def test_unit_devices(unit):
                 total[child] += count
         return total
 
-    assert flatten("idac_unit") == Counter({"npn13G2": 21, "rppd": 12, "sg13_lv_pmos": 3, "sg13_hv_nmos": 3, "sg13_hv_pmos": 3})
+    assert flatten("idac_unit") == Counter({"npn13G2": 21, "rppd": 12, "sg13_lv_pmos": 3, "sg13_hv_nmos": 3, "sg13_hv_pmos": 9})
 
 
 def test_twelve_live_npn_and_dummies_tied_low(blocks):
@@ -254,6 +255,50 @@ def test_upper_strip_joins_switch_keeper_and_cascode(variant):
             reached = [(index, place) for index, strips in enumerate(device_strips(unit, suffix))
                        for place, strip in enumerate(strips) if not lower.interacting(strip).is_empty()]
             assert reached == [(column, side)], (node, suffix)
+
+
+# CASCODE GATE SWITCHES
+def test_gate_switches_take_each_cascode_gate_to_vcas_or_vkeep(blocks):
+    text = schematic.netlist(blocks["cascode_gates"].module)
+    for path, gate, control, keeper in zip(mos.PATHS, mos.GATES, mos.CONTROLS, mos.KEEPERS):
+        assert connections(text, f"ma{path.lower()}") == {"d": gate, "g": control, "s": "VCAS", "b": "VCAS"}
+        assert connections(text, f"mb{path.lower()}") == {"d": gate, "g": keeper, "s": "VKEEP", "b": "VCAS"}
+
+
+def test_each_cascode_gate_is_its_own_paths(unit):
+    text = schematic.netlist(unit.module)
+    cascodes, gates = connections(text, "cascodes"), connections(text, "gates")
+    assert [cascodes[gate] for gate in mos.GATES] == [gates[gate] for gate in mos.GATES] == ["gp", "gn", "gz"]
+    assert [gates[port] for port in mos.CONTROLS + mos.KEEPERS] == mos.CONTROLS + mos.KEEPERS
+    assert "VCAS" not in cascodes.values()
+    assert [connections(text, "switches")[port] for port in mos.CONTROLS] == mos.CONTROLS
+
+
+def test_gate_switch_well_tapped_only_to_vcas(blocks):
+    block = blocks["cascode_gates"]
+    well = region(block, "nwell")
+    devices = region(block, "activ") & region(block, "psd")
+    taps = (region(block, "activ") - region(block, "psd")) & well
+    assert well.count() == 1 and devices.count() == 6 and (devices - well).is_empty()
+    assert taps.count() == 2
+    for tap in taps.each():
+        _, upper = joined(block, region(block, "metal1").interacting(region(block, "cont") & db.Region(tap)))
+        assert not upper.interacting(label_spot(block, "VCAS")).is_empty()
+        assert upper.interacting(label_spot(block, "VKEEP")).is_empty()
+
+
+def test_gate_switch_drains_too_short_to_bridge_are_refused():
+    with pytest.raises(DrawError, match="the drains overlap by 0.260 um, under 0.6 um"):
+        mos.cascode_gates(kit.new_layout(), keep_width=0.5)
+
+
+def test_gate_switch_well_clear_of_other_wells(variant):
+    _, unit = variant
+    wells = region(unit, "nwell")
+    gates = wells.interacting(placed(unit, "gates", "nwell"))
+    others = wells - gates
+    assert gates.count() == 1 and others.count() == 2
+    assert gates.separation_check(others, dbu(mos.WELL_SPACE)).is_empty()
 
 
 # SINK CASCODE

@@ -1,6 +1,6 @@
 from mamtri import kit, schematic
 from mamtri.draw import TAP_WIDTH, Block, Canvas, DrawError, moved, on_grid, snap
-from mamtri.primitives.mos import CONTROLS, KEEPERS, OUTPUTS, UPPER, WELL_SPACE, cascode_triple, keeper_triple, switch_triple
+from mamtri.primitives.mos import CONTROLS, GATES, KEEPERS, OUTPUTS, UPPER, WELL_SPACE, cascode_gates, cascode_triple, keeper_triple, switch_triple
 from mamtri.primitives.npn import NPN_PITCH_X, npn_array, npn_quad
 from mamtri.primitives.rppd import rppd_resistor
 
@@ -20,6 +20,17 @@ RISER_WIDTH = 1.0  # node sw from the sink cascode's collector bus up to the swi
 VCB_REACH = 0.8  # VCB port beyond the sink cascode's ring
 OXIDE_TO_NACTIV = 0.62  # NW.d1, keeper well to the cascodes' diffusion
 OXIDE_SPACE = 0.86  # TGO.e, keeper oxide to cascode oxide
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.55
+PAD_TO_TRACK = 0.15  # a gate pad of the cascode gate switches to the nearest track of its line
+JOG_SPACE = 0.4  # the VKEEP jog beside the gate switches' well
+GATE_TRACK_SPACE = 0.4  # the cascode gates' lowest drop, on metal3, above the keeper lines
+VIA_REACH = 0.1  # a via stack beyond its 0.3 um track, for M4.d
+
+# TRACK ORDER
+# Outer, middle and inner track of each set of three. The dump path takes the middle, so the lines of
+# P and N each have one neighbour, the same one.
+TRACK_ORDER = (0, 2, 1)  # P, N, Z
 
 # SIZE LIMITS (um)
 # Under 0.5 um the collector bar of the switches comes within M2.b of the gate pads.
@@ -57,6 +68,7 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     strip = switches.anchors["upper_strip"]
     keepers = keeper_triple(layout, f"{name}_keepers", drain_strip=strip, labels=False)
     cascodes = cascode_triple(layout, f"{name}_cascodes", width=cascode_width, source_strip=strip, labels=False)
+    gates = cascode_gates(layout, f"{name}_gates", labels=False)
 
     # FLOORPLAN
     # Neighbouring quads share one side of their rings. The sink cascode's ring sits one gap above the
@@ -85,6 +97,14 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     ky = round(sy + switches.anchors["well"][3] + WELL_SPACE - keepers.anchors["well"][1], 3)
     cy = round(max(ky + keepers.anchors["well"][3] + OXIDE_TO_NACTIV, ky + keepers.anchors["oxide"][3] + OXIDE_SPACE - cascodes.anchors["oxide"][1]), 3)
 
+    # The cascode gate switches sit left of the switch stack, their well NW.b1 from the switch well and
+    # their upper gate pads just below the keeper lines, which run on to them. Their lower gate pads
+    # take the switch controls from three tracks under the switches, and their gate lines reach the
+    # cascodes on three tracks under the cascodes' gate pads.
+    keeper_tracks = [moved(keepers.anchors[port], sx, ky) for port in KEEPERS]
+    gx = round(sx + switches.anchors["well"][0] - WELL_SPACE - gates.anchors["well"][2], 3)
+    gy = round(min(track[1] for track in keeper_tracks) - PAD_TO_TRACK - max(gates.anchors[port][3] for port in KEEPERS), 3)
+
     # PLACEMENT
     for index, y in enumerate(rows):
         canvas.place(quad.cell, 0.0, y)
@@ -98,7 +118,9 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     canvas.place(keepers.cell, sx, ky)
     schematic.place(module, "keepers", keepers.module, UPP="upp", UPN="upn", UPZ="upz", SWP="SWP", SWN="SWN", SWZ="SWZ", VKEEP="VKEEP")
     canvas.place(cascodes.cell, sx, cy)
-    schematic.place(module, "cascodes", cascodes.module, OUTP="OUTP", OUTN="OUTN", DUMP="DUMP", UPP="upp", UPN="upn", UPZ="upz", VCAS="VCAS", VSS="VSS")
+    schematic.place(module, "cascodes", cascodes.module, OUTP="OUTP", OUTN="OUTN", DUMP="DUMP", UPP="upp", UPN="upn", UPZ="upz", GP="gp", GN="gn", GZ="gz", VSS="VSS")
+    canvas.place(gates.cell, gx, gy)
+    schematic.place(module, "gates", gates.module, GP="gp", GN="gn", GZ="gz", SWP_N="SWP_N", SWN_N="SWN_N", SWZ_N="SWZ_N", SWP="SWP", SWN="SWN", SWZ="SWZ", VCAS="VCAS", VKEEP="VKEEP")
 
     # BASE TRUNK
     base_buses = [moved(base_bus, 0, y) for y in rows]
@@ -155,6 +177,65 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
         below, above = moved(switches.anchors[upper], sx, sy), moved(cascodes.anchors[upper], sx, cy)
         anchors[upper.lower()] = canvas.rect("metal1", below[0], below[1], below[2], above[3])
 
+    # SWITCH CONTROLS TO THE GATE SWITCHES
+    # Three metal3 tracks under the switches, each as long as the others, and each within the reach of
+    # the switch control stubs so the columns keep the same metal2. Every pad drop reaches the lowest
+    # track and meets its own through a via2.
+    stubs = [moved(switches.anchors[port], sx, sy) for port in CONTROLS]
+    lower_pads = [moved(gates.anchors[port], gx, gy) for port in CONTROLS]
+    top = round(min(min(pad[1] for pad in lower_pads), min(stub[3] for stub in stubs) - TRACK_WIDTH) - PAD_TO_TRACK, 3)
+    tracks = [(round(top - slot * TRACK_PITCH - TRACK_WIDTH, 3), round(top - slot * TRACK_PITCH, 3)) for slot in TRACK_ORDER]
+    lowest = min(track[0] for track in tracks)
+    if lowest < min(stub[1] for stub in stubs) - 1e-9:
+        raise DrawError(f"{name}: the control tracks run below the switch controls ({lowest} um against {min(stub[1] for stub in stubs)} um)")
+    left, right = min(pad[0] for pad in lower_pads), max(stub[2] for stub in stubs)
+    for pad, stub, (bottom, upper) in zip(lower_pads, stubs, tracks):
+        canvas.rect("metal2", pad[0], lowest, pad[2], pad[3])
+        canvas.stack(pad[0], bottom, pad[2], upper, "metal2", "metal3")
+        canvas.stack(stub[0], bottom, stub[2], upper, "metal2", "metal3")
+        canvas.rect("metal3", left, bottom, right, upper)
+
+    # KEEPER LINES TO THE GATE SWITCHES
+    # The keeper tracks run on to the left, and every pad rise reaches the highest of them.
+    upper_pads = [moved(gates.anchors[port], gx, gy) for port in KEEPERS]
+    highest = max(track[3] for track in keeper_tracks)
+    left = min(pad[0] for pad in upper_pads)
+    for pad, track in zip(upper_pads, keeper_tracks):
+        canvas.rect("metal2", pad[0], pad[1], pad[2], highest)
+        canvas.stack(pad[0], track[1], pad[2], track[3], "metal2", "metal3")
+        canvas.rect("metal3", left, track[1], track[0], track[3])
+
+    # CASCODE GATE LINES
+    # Three metal5 tracks from the cascodes' gate pads down to just above the keeper lines, each from
+    # the leftmost riser to the rightmost pad. The tracks are spread over that height because an
+    # incoming gate rises while the outgoing one falls, which doubles the coupling between neighbours.
+    # Each pad drops on metal3 to the lowest track and each riser, on metal4, rises to the highest. Each
+    # meets its own track through one via stack, long enough for the area rules of the layer between.
+    cascode_pads = [moved(cascodes.anchors[port], sx, cy) for port in GATES]
+    risers = [moved(gates.anchors[port], gx, gy) for port in GATES]
+    top = min(pad[3] for pad in cascode_pads)
+    floor = round(max(track[3] for track in keeper_tracks) + GATE_TRACK_SPACE, 3)
+    pitch = snap((top - floor - TRACK_WIDTH) / 2)
+    tracks = [(round(top - slot * pitch - TRACK_WIDTH, 3), round(top - slot * pitch, 3)) for slot in TRACK_ORDER]
+    lowest, highest = min(track[0] for track in tracks), max(track[1] for track in tracks)
+    left, right = min(riser[0] for riser in risers), max(pad[2] for pad in cascode_pads)
+    for pad, riser, (bottom, upper) in zip(cascode_pads, risers, tracks):
+        canvas.stack(pad[0], pad[1], pad[2], pad[3], "metal2", "metal3")
+        canvas.rect("metal3", pad[0], round(lowest - VIA_REACH, 3), pad[2], pad[3])
+        canvas.stack(pad[0], round(bottom - VIA_REACH, 3), pad[2], round(upper + VIA_REACH, 3), "metal3", "metal5")
+        canvas.rect("metal4", riser[0], riser[1], riser[2], round(highest + VIA_REACH, 3))
+        canvas.stack(riser[0], round(bottom - VIA_REACH, 3), riser[2], round(upper + VIA_REACH, 3), "metal4", "metal5")
+        canvas.rect("metal5", left, bottom, right, upper)
+
+    # VKEEP TO THE GATE SWITCHES
+    # The keepers' rail runs on to the left and drops beside the gate switches' well to their rail.
+    rail = moved(keepers.anchors["VKEEP"], sx, ky)
+    keep = moved(gates.anchors["VKEEP"], gx, gy)
+    jog = round(gx + gates.anchors["well"][2] + JOG_SPACE, 3)
+    canvas.rect("metal2", keep[0], keep[1], round(jog + TRACK_WIDTH, 3), keep[3])
+    canvas.rect("metal2", jog, keep[1], round(jog + TRACK_WIDTH, 3), rail[3])
+    canvas.rect("metal2", jog, rail[1], rail[0], rail[3])
+
     # PORTS
     for port in OUTPUTS:
         output = moved(cascodes.anchors[port], sx, cy)
@@ -167,7 +248,7 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
         anchors[port] = (track[0], track[1], round(track[0] + 0.4, 3), track[3])
     anchors["VB"] = (base[0], max(base[1], round(base[3] - 0.6, 3)), base[2], base[3])
     anchors["VCB"] = (vcb[0], vcb[1], round(vcb[0] + 0.4, 3), vcb[3])
-    gate = moved(cascodes.anchors["VCAS"], sx, cy)
+    gate = moved(gates.anchors["VCAS"], gx, gy)
     anchors["VCAS"] = (gate[0], gate[1], round(gate[0] + 0.4, 3), gate[3])
     rail = moved(keepers.anchors["VKEEP"], sx, ky)
     anchors["VKEEP"] = (round(rail[2] - 0.4, 3), rail[1], rail[2], rail[3])

@@ -23,6 +23,15 @@ OUTPUTS = ["OUTP", "OUTN", "DUMP"]
 UPPER = ["UPP", "UPN", "UPZ"]
 CONTROLS = ["SWP_N", "SWN_N", "SWZ_N"]
 KEEPERS = ["SWP", "SWN", "SWZ"]
+GATES = ["GP", "GN", "GZ"]
+
+# CASCODE GATE SWITCHES
+# Each pair is P1 (to VCAS) and, turned through 180 degrees, P2 (to VKEEP), so the two drains face
+# each other across a gap and the gate pads of P1 sit below the pair and those of P2 above it.
+PAIR_PITCH = 3.7  # NW tap with Act.b and pSD.d1 on both sides between pairs
+PAIR_GAP = 0.5  # P1 diffusion to P2 diffusion
+P2_RISE = 0.24  # top of P2's diffusion above the top of P1's
+PAD_TAIL = 0.2  # metal2 beyond a gate pad that no line reaches inside the block, for M2.d
 
 
 @dataclass
@@ -54,12 +63,14 @@ def hv_device(layout, pcell, width, length):
     return device, shape
 
 
-def gate_contact(canvas, centre, bottom, length):
-    """Poly pad below a gate ending at y = bottom, with Cont, metal1 and a via1 to metal2."""
+def gate_contact(canvas, centre, edge, length, above=False):
+    """Poly pad below a gate ending at y = edge (above one when above is set), with Cont, metal1 and a
+    via1 to metal2."""
     half = max(0.15, round(length / 2, 3))
-    canvas.rect("gatpoly", round(centre - half, 3), round(bottom - 0.30, 3), round(centre + half, 3), bottom)
+    bottom = edge + 0.30 if above else edge
+    canvas.rect("gatpoly", round(centre - half, 3), round(bottom - 0.30, 3), round(centre + half, 3), round(bottom, 3))
     canvas.cuts("cont", round(centre - 0.08, 3), round(bottom - 0.23, 3), round(centre + 0.08, 3), round(bottom - 0.07, 3))
-    return canvas.stack(round(centre - 0.15, 3), round(bottom - 0.30, 3), round(centre + 0.15, 3), bottom, "metal1", "metal2")
+    return canvas.stack(round(centre - 0.15, 3), round(bottom - 0.30, 3), round(centre + 0.15, 3), round(bottom, 3), "metal1", "metal2")
 
 
 def strip_landing(canvas, centre, y):
@@ -210,9 +221,9 @@ def keeper_triple(layout, name="keeper_triple", width=0.5, length=0.5, drain_str
 
 
 def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source_strip=0.66, labels=True):
-    """Three sg13_hv_nmos cascodes with one gate line. source_strip is the x, within a column, where the
-    source strip must sit to meet the switch below it (the upper strip of switch_triple)."""
-    ports = OUTPUTS + UPPER + ["VCAS", "VSS"]
+    """Three sg13_hv_nmos cascodes, each with its own gate pad. source_strip is the x, within a column,
+    where the source strip must sit to meet the switch below it (the upper strip of switch_triple)."""
+    ports = OUTPUTS + UPPER + GATES + ["VSS"]
     module = schematic.module(name, ports)
     canvas = Canvas.new(layout, name)
     device, shape = hv_device(layout, "nmosHV", width, length)
@@ -222,15 +233,16 @@ def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source
     outputs, sources, pads = [], [], []
     for index, x in enumerate(origins):
         canvas.place(device, x, 0.0)
-        schematic.add(module, f"mc{PATHS[index].lower()}", schematic.hv_nmos(width, length), d=OUTPUTS[index], g="VCAS", s=UPPER[index], b="VSS")
-        pads.append(gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length))
+        schematic.add(module, f"mc{PATHS[index].lower()}", schematic.hv_nmos(width, length), d=OUTPUTS[index], g=GATES[index], s=UPPER[index], b="VSS")
+        pad = gate_contact(canvas, round(x + shape.gate, 3), shape.gate_bottom, length)
+        canvas.rect("metal2", pad[0], round(pad[1] - PAD_TAIL, 3), pad[2], pad[3])
+        pads.append(pad)
         source = round(x + shape.lower, 3)
         sources.append(canvas.rect("metal1", round(source - 0.08, 3), -1.0, round(source + 0.08, 3), round(width / 2, 3)))
         strip = round(x + shape.upper, 3)
         canvas.rect("metal1", round(strip - 0.08, 3), round(width / 2, 3), round(strip + 0.08, 3), round(width + 0.6, 3))
         landing = strip_landing(canvas, strip, round(width + 0.45, 3))
         outputs.append(canvas.rect("metal2", landing[0], landing[1], landing[2], round(width + 2.0, 3)))
-    gate_bar = canvas.rect("metal2", round(origins[0] - 1.2, 3), pads[0][1], round(origins[-1] + 2.1, 3), pads[0][3])
     oxide = (round(origins[0] + shape.oxide[0], 3), shape.oxide[1], round(origins[-1] + shape.oxide[2], 3), shape.oxide[3])
     canvas.rect("thickgateox", *oxide)
 
@@ -244,10 +256,95 @@ def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source
         for index in range(3):
             canvas.label(OUTPUTS[index], "metal2", (outputs[index][0], round(width + 1.6, 3), outputs[index][2], outputs[index][3]))
             canvas.label(UPPER[index], "metal1", (sources[index][0], -1.0, sources[index][2], -0.6))
-        canvas.label("VCAS", "metal2", (gate_bar[0], gate_bar[1], round(gate_bar[0] + 0.4, 3), gate_bar[3]))
+            canvas.label(GATES[index], "metal2", pads[index])
         canvas.label("VSS", "metal1", (round(left[0] + 0.02, 3), round(left[1] + 0.02, 3), round(left[2] - 0.02, 3), round(left[3] - 0.02, 3)))
-    anchors = {"VCAS": gate_bar, "taps": (left, right), "oxide": oxide}
+    anchors = {"taps": (left, right), "oxide": oxide}
     for index in range(3):
         anchors[OUTPUTS[index]] = outputs[index]
         anchors[UPPER[index]] = sources[index]
+        anchors[GATES[index]] = pads[index]
+    return Block(name, module, canvas, ports, anchors)
+
+
+def cascode_gates(layout, name="cascode_gates", width=2.0, keep_width=1.0, length=0.5, labels=True):
+    """The gate switches of the three output cascodes: per path an sg13_hv_pmos P1 from VCAS, gated by
+    the path's control (on with the path), and P2 from VKEEP, gated by its keeper line (on while the
+    path is off), in one n-well on VCAS. Each pair's drains meet on a metal1 bridge that is stacked up
+    to metal4 for the gate line."""
+    ports = GATES + CONTROLS + KEEPERS + ["VCAS", "VKEEP"]
+    module = schematic.module(name, ports)
+    canvas = Canvas.new(layout, name)
+    on, on_shape = hv_device(layout, "pmosHV", width, length)
+    off, off_shape = hv_device(layout, "pmosHV", keep_width, length)
+    activ = union(layer_boxes(on, layout, "activ"))
+    implant = union(layer_boxes(on, layout, "psd"))
+    off_implant = union(layer_boxes(off, layout, "psd"))
+    own = union(layer_boxes(on, layout, "nwell"))
+    reach = round(activ[2] + PAIR_GAP + activ[2], 3)  # P1 origin to P2's turned origin
+    top = round(width + P2_RISE, 3)  # P2's diffusion top, its turned origin
+    bridge = (max(0.0, round(top - keep_width, 3)), min(width, top))
+    if bridge[1] - bridge[0] < 0.6 - 1e-9:
+        raise DrawError(f"cascode_gates w={width} um, {keep_width} um: the drains overlap by {bridge[1] - bridge[0]:.3f} um, under 0.6 um")
+
+    # DEVICES
+    origins = [round(index * PAIR_PITCH, 3) for index in range(3)]
+    lower_pads, upper_pads, stacks = [], [], []
+    for index, x in enumerate(origins):
+        path = PATHS[index].lower()
+        canvas.place(on, x, 0.0)
+        canvas.place(off, round(x + reach, 3), top, rotation=180)
+        schematic.add(module, f"ma{path}", schematic.hv_pmos(width, length), d=GATES[index], g=CONTROLS[index], s="VCAS", b="VCAS")
+        schematic.add(module, f"mb{path}", schematic.hv_pmos(keep_width, length), d=GATES[index], g=KEEPERS[index], s="VKEEP", b="VCAS")
+        lower = gate_contact(canvas, round(x + on_shape.gate, 3), on_shape.gate_bottom, length)
+        upper = gate_contact(canvas, round(x + reach - off_shape.gate, 3), round(top - off_shape.gate_bottom, 3), length, above=True)
+        canvas.rect("metal2", lower[0], round(lower[1] - PAD_TAIL, 3), lower[2], lower[3])
+        canvas.rect("metal2", upper[0], upper[1], upper[2], round(upper[3] + PAD_TAIL, 3))
+        lower_pads.append(lower)
+        upper_pads.append(upper)
+
+        # P1 AND P2 IMPLANTS JOINED
+        # The two pSD regions would otherwise face each other closer than pSD.b.
+        canvas.rect("psd", round(x + implant[2], 3), max(implant[1], round(top - off_implant[3], 3)), round(x + reach - off_implant[2], 3), min(implant[3], round(top - off_implant[1], 3)))
+
+        # GATE NODE
+        near, far = round(x + on_shape.upper, 3), round(x + reach - off_shape.upper, 3)
+        canvas.rect("metal1", round(near - 0.08, 3), round(bridge[0] + 0.08, 3), round(far + 0.08, 3), round(bridge[1] - 0.08, 3))
+        middle = snap((near + far) / 2)
+        stacks.append(canvas.stack(round(middle - 0.25, 3), round(bridge[0] + 0.08, 3), round(middle + 0.25, 3), round(bridge[0] + 0.38, 3), "metal1", "metal4"))
+
+        # SOURCE LANDINGS
+        strip_landing(canvas, round(x + on_shape.lower, 3), 0.42)
+        strip_landing(canvas, round(x + reach - off_shape.lower, 3), round(top - 0.22, 3))
+
+    # WELL AND TIES
+    # One tap in each gap between pairs, inside the thick oxide, under the VCAS rail.
+    ties = []
+    for x in origins[1:]:
+        left = snap_up(max(round(x - PAIR_PITCH + reach + ACTIV_SPACE, 3), round(x - PAIR_PITCH + reach + implant[2] - activ[2] + PSD_TIE_SPACE, 3)))
+        tie = (left, 0.24, round(left + TIE_SIDE[0], 3), round(0.24 + TIE_SIDE[1], 3))
+        if tie[2] > round(x + implant[0] - PSD_TIE_SPACE, 3) + 1e-9:
+            raise DrawError(f"cascode_gates: no room for a well tap between pairs at {PAIR_PITCH} um")
+        canvas.tap(*tie, kind="n")
+        canvas.stack(*tie, "metal1", "metal2")
+        ties.append(tie)
+    well = (round(origins[0] + own[0], 3), own[1], round(origins[-1] + reach - own[0], 3), round(top - own[1], 3))
+    canvas.rect("nwell", *well)
+    canvas.rect("thickgateox", *well)
+
+    # RAILS
+    vcas = canvas.rect("metal2", round(well[0] + 0.2, 3), 0.275, round(well[2] - 0.2, 3), 0.565)
+    vkeep = canvas.rect("metal2", round(well[0] + 0.2, 3), round(top - 0.365, 3), round(well[2] - 0.2, 3), round(top - 0.075, 3))
+
+    if labels:
+        canvas.label("VCAS", "metal2", (vcas[0], vcas[1], round(vcas[0] + 0.4, 3), vcas[3]))
+        canvas.label("VKEEP", "metal2", (vkeep[0], vkeep[1], round(vkeep[0] + 0.4, 3), vkeep[3]))
+        for index in range(3):
+            canvas.label(GATES[index], "metal4", stacks[index])
+            canvas.label(CONTROLS[index], "metal2", lower_pads[index])
+            canvas.label(KEEPERS[index], "metal2", upper_pads[index])
+    anchors = {"VCAS": vcas, "VKEEP": vkeep, "ties": ties, "well": well}
+    for index in range(3):
+        anchors[GATES[index]] = stacks[index]
+        anchors[CONTROLS[index]] = lower_pads[index]
+        anchors[KEEPERS[index]] = upper_pads[index]
     return Block(name, module, canvas, ports, anchors)

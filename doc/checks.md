@@ -125,7 +125,7 @@ tests/probes.py runs each command below on its input in a folder of its own, and
 | `mamtri.studies.window window.log --corners tt --at vcas_shift=-25m,25m --out window.md` | window.log is a folder | 2 | mamtri.studies.window: window.log is a folder, not a file |
 | `mamtri.studies.window window.log --corners tt --at vcas_shift=-25m,25m --out window.md` | a figure of nan | 2 | mamtri.studies.window: rout at tt vcas_shift=-25m: rout_mohm = 'nan' is not finite |
 | `mamtri.studies.window window.log --corners tt --at vcas_shift=-25m,25m --out window.md` | a run that printed an error | 2 | mamtri.studies.window: rout at tt vcas_shift=25m failed: ngspice: ERROR |
-| `mamtri.build npn_quad bogus --out out` | a good block, then an unknown one | 2 | mamtri.build: unknown block 'bogus'; blocks are idac_unit, npn_quad, npn_pair, npn_array_split, rppd_resistor, rppd_array, rppd_array_three, switch_triple, cascode_triple, keeper_triple, lv_mirror_n, lv_mirror_p, guard_ring, dummy_edge, cmim_array, cmim_array_wide |
+| `mamtri.build npn_quad bogus --out out` | a good block, then an unknown one | 2 | mamtri.build: unknown block 'bogus'; blocks are idac_unit, npn_quad, npn_pair, npn_array_split, rppd_resistor, rppd_array, rppd_array_three, switch_triple, cascode_triple, keeper_triple, cascode_gates, lv_mirror_n, lv_mirror_p, guard_ring, dummy_edge, cmim_array, cmim_array_wide |
 | `mamtri.build npn_quad --out out` | --out naming a file | 2 | mamtri.build: --out out is a file, not a folder |
 | `mamtri.build npn_quad --out out` | a file named gds in the output folder | 2 | mamtri.build: out/gds is a file, not a folder |
 | `PDK_ROOT=missing mamtri.build npn_quad --out out` | PDK_ROOT=missing, a folder without the kit | 2 | mamtri.build: process kit ihp-sg13g2 not found under PDK_ROOT=missing |
