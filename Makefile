@@ -76,7 +76,7 @@ study-%: extract
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../studies/$(subst -,_,$*).cir | tee $(subst -,_,$*).log
 
 wiring: extract
-	$(RUN) -m mamtri.measure.wiring build/extracted/idac_unit.spice upp upn upz sw col emit VB VCB VCAS VKEEP VNW OUTP OUTN DUMP
+	$(RUN) -m mamtri.measure.wiring build/extracted/idac_unit.spice upp upn upz gp gn gz sw col emit VB VCB VCAS VKEEP VNW OUTP OUTN DUMP SWP SWN SWZ SWP_N SWN_N SWZ_N
 
 # WELL RAIL AT THE ENDS OF ITS WINDOW
 # The states bench at the hot corners with VNW 0.3 V below VKEEP, the highest off node, and at 1.65 V.

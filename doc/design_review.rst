@@ -262,3 +262,7 @@ The cell's own benches and a stand-in study showed the cell as first built missi
      - serious
      - An npn13G2 common-base sink cascode (base on VCB) between the sink's collectors and the switches; an sg13_hv_pmos keeper to VKEEP on each switch-to-cascode node; the switch well on the DC rail VNW; new ports VCB, VKEEP, VNW, SWP, SWN, SWZ
      - ``signoff run signoff/idac_unit.toml`` on the extracted cell at the five corners: settle 0.39 ns to 0.66 ns, zero_state 0.00075% or less, Rout 100 MOhm or more, noise 1.58 pA/rtHz or less, vce 1.09 V or less, mismatch 0.355% in the worst of 40 samples, and the own row cascode_vce 134 mV or more (doc/unit_cell.md, Figures over corners). No well sits on a switching node, so the stand-in study of the well junctions is gone
+   * - Outputs at 1.35 V: off paths conducted backwards from VKEEP, 1.69% of a unit at ss_cold
+     - serious
+     - Cascode gates switched to VKEEP while off, two sg13_hv_pmos per path
+     - states and rout benches at 1.35, 1.65 and 1.95 V

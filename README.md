@@ -43,7 +43,7 @@ A module is run from the repository's root through the venv, since the interpret
 | mamtri/files.py | Reading text inputs (a missing, folder, empty or binary file is refused by name) and writing through temporary files renamed into place |
 | mamtri/build.py | `make` runs `python -m mamtri.build`, which writes build/gds and build/spice for every entry of its BLOCKS table; `make netlists` rewrites tests/cases/netlists |
 | mamtri/dem.py | DEM reference: codes to cell states, state-change counts, stimuli; `make stimuli` rewrites tests/cases/dem_*.codes and doc/dem_load_steps.md |
-| mamtri/primitives/ | One module per device family (doc/primitives.md): centroid (common-centroid order), rings (guard rings, dummy edges), npn (npn13G2 rows, quad, pair), rppd (rppd arrays and the rppd dummy edge), cmim (cap_cmim arrays), mos (switch, keeper and cascode triples), mirror (sg13_lv mirrors) |
+| mamtri/primitives/ | One module per device family (doc/primitives.md): centroid (common-centroid order), rings (guard rings, dummy edges), npn (npn13G2 rows, quad, pair), rppd (rppd arrays and the rppd dummy edge), cmim (cap_cmim arrays), mos (switch, keeper and cascode triples, and the cascode gate switches), mirror (sg13_lv mirrors) |
 | mamtri/blocks/ | One module per block: idac_unit, the unit cell |
 | mamtri/measure/ | raw (ngspice ASCII raw files), settling (settling time and transition-charge asymmetry of the settle bench), voltages (the device voltage check that signoff runs after a bench, doc/checks.md), rules (edge dummies and closed guard rings of every npn13G2 group and rppd array), wiring (wiring capacitance of single nets in an extracted netlist) |
 | mamtri/studies/ | sweep (values and printed figures of `signoff sim` sweeps), settle_map and window, which `make study-settle-map` and `make study-window` collect into doc/settle_map.md and doc/window.md |

@@ -18,7 +18,8 @@ Every block of Mamtri is built from a small set of primitives in mamtri/primitiv
 | cmim_array_wide | cmim.cmim_array(columns=4, rows=1, 5 x 5 um) | PLUS MINUS VSS | 4 cap_cmim, 14 dummies around them | 49.08 x 26.88 |
 | switch_triple | mos.switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N VNW | 3 sg13_lv_pmos in one n-well on VNW | 10.30 x 5.20 |
 | keeper_triple | mos.keeper_triple(w 0.5, l 0.5) | UPP UPN UPZ SWP SWN SWZ VKEEP | 3 sg13_hv_pmos in one n-well on VKEEP | 10.41 x 3.30 |
-| cascode_triple | mos.cascode_triple | OUTP OUTN DUMP UPP UPN UPZ VCAS VSS | 3 sg13_hv_nmos | 11.80 x 5.00 |
+| cascode_triple | mos.cascode_triple | OUTP OUTN DUMP UPP UPN UPZ GP GN GZ VSS | 3 sg13_hv_nmos, each with its own gate | 11.80 x 5.00 |
+| cascode_gates | mos.cascode_gates(w 2 and 1, l 0.5) | GP GN GZ SWP_N SWN_N SWZ_N SWP SWN SWZ VCAS VKEEP | 6 sg13_hv_pmos in one n-well on VCAS | 11.50 x 3.60 |
 | guard_ring | rings.guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
 | dummy_edge | rppd.rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
 
@@ -50,13 +51,15 @@ cmim_array draws columns x rows live MIM units (Metal5 bottom plate, TopMetal1 t
 
 Canvas.stack climbs to TopMetal1 with the cut rules of the SG13G2 layout rules (Via3 and Via4 as Via2, TopVia1 0.42 um cuts at 0.42 um), and a block of more than 3 x 3 vias or 4 x 4 contacts is drawn at the wider spacing of V*.b1 and Cnt.b1. Every Via4 keeps 0.81 um from the MIM (MIM.i of Magic's rules), which the KLayout deck does not check.
 
-## Switch, keeper and cascode triples
+## Switch, keeper and cascode triples, and the cascode gate switches
 
 switch_triple draws three one-finger sg13_lv_pmos switches at a 3.25 um pitch, with their collector-side strips joined by a metal2 bar (COL). The three switches share one n-well on the DC rail VNW, so no well junction sits on a switching node. An n-tap in each of the two gaps between the switches, above the collector bar, joins the well to a metal2 rail (VNW) that runs over the devices. The well needs a tap for any switch width, so the taps are placed from the collector bar and the well grows over them where the device is short.
 
 keeper_triple draws three sg13_hv_pmos keepers (0.5 um by 0.5 um) at the same pitch in one n-well on VKEEP, under the PCells' thick oxide. Each drain strip lines up with the upper strip of the switch below it. Every source strip is joined on metal1 to a via landing on its right and on to a metal2 rail (VKEEP), and an n-tap sits in each gap between the keepers. No tap goes right of the last keeper, because the well around it would reach the cascodes' substrate tap. Each gate drops on metal2 to a metal3 track of its own, and the three tracks run across all three columns, so every switch-to-cascode node is crossed by every keeper line alike. The drops all reach the lowest track for the same reason, and only the via2 of each drop differs between the columns.
 
-cascode_triple draws three sg13_hv_nmos under one thick-oxide region at the same pitch. Each source strip lines up with the upper strip of the switch below it, so the unit cell joins switch, keeper and cascode with one straight metal1 strip.
+cascode_triple draws three sg13_hv_nmos under one thick-oxide region at the same pitch. Each source strip lines up with the upper strip of the switch below it, so the unit cell joins switch, keeper and cascode with one straight metal1 strip. Each gate has a pad of its own (GP, GN, GZ), because the gates are switched.
+
+cascode_gates draws the gate switches of the three cascodes, one pair for each path in one n-well on VCAS under one thick-oxide region. P1 (2 um by 0.5 um) connects the gate to VCAS and is driven by the path's own control, so it conducts while the path is on. P2 (1 um by 0.5 um) connects the gate to VKEEP and is driven by the path's keeper line, so it conducts while the path is off. P2 is placed turned through 180 degrees, so the two drains face each other across a 0.5 um gap and meet on a metal1 bridge, which a via stack takes up to metal4 for the gate line. The gate pads of P1 sit below the pairs and those of P2 above them, and the two pSD regions of a pair are joined (pSD.b). The sources land on a VCAS rail and a VKEEP rail on metal2, and an n-tap under the VCAS rail sits in each gap between the pairs. The bridge needs 0.6 um of overlap between the two drains, so P2 is refused below 0.84 um of width.
 
 ## Guard ring and dummy edge
 
