@@ -234,8 +234,8 @@ def test_charge_asymmetry_against_hand_integral(tmp_path, plus, minus):
     vectors = overshoot(overshoot(bench(), 1, "i(vsensep)", plus), 4, "i(vsensen)", minus)
     _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", vectors))
     _, _, plain, _ = measure(write_raw(tmp_path / "plain.data", bench()))
-    assert charges["+1"] - plain["+1"] == pytest.approx(hand_charge(plus), rel=0.01)
-    assert charges["-1"] - plain["-1"] == pytest.approx(hand_charge(minus), rel=0.01)
+    assert charges["+1"] - plain["+1"] == pytest.approx(hand_charge(plus), rel=0.01, abs=0)
+    assert charges["-1"] - plain["-1"] == pytest.approx(hand_charge(minus), rel=0.01, abs=0)
     hand = 100 * abs(hand_charge(plus) - hand_charge(minus)) / (UNIT * settling.TSUB)
     assert asymmetry == pytest.approx(hand, rel=0.01)
 
@@ -244,8 +244,58 @@ def test_equal_transitions_have_no_asymmetry(tmp_path):
     _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", bench()))
     # A first-order step lags the ideal one by UNIT tau, give or take half a sample of the step.
     assert charges["+1"] == pytest.approx(-UNIT * FAST, abs=UNIT * STEP)
-    assert charges["-1"] == pytest.approx(charges["+1"], rel=1e-6)
+    assert charges["-1"] == pytest.approx(charges["+1"], rel=1e-6, abs=0)
     assert asymmetry == pytest.approx(0.0, abs=1e-6)
+
+
+# Charges are some fC, far below pytest.approx's default absolute tolerance of 1e-12, so every
+# comparison of a charge sets abs=0.
+def first_order_charge(tau):
+    """Charge of a first-order step against the ideal step at the same instant, over one Tsub."""
+    return -UNIT * tau * (1 - math.exp(-settling.TSUB / tau))
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3 * STEP, 0.5 * STEP, 0.9 * STEP])
+def test_ideal_step_is_integrated_exactly(tmp_path, offset):
+    # Offset 0 puts every 50% point on a time point, the others between two. Integrating the ideal
+    # step on the time points moved each charge by up to UNIT STEP / 2, 2.5% of this one.
+    holds = [HOLD + offset] + [HOLD] * (len(BENCH_ORDER) - 1)
+    _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", bench(holds=holds)))
+    assert charges["+1"] == pytest.approx(first_order_charge(FAST), rel=1e-3, abs=0)
+    assert charges["-1"] == pytest.approx(first_order_charge(FAST), rel=1e-3, abs=0)
+    assert asymmetry == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("plus, minus", [(FAST, SLOW), (SLOW, FAST)])
+def test_unequal_charges_against_hand_figures(tmp_path, plus, minus):
+    taus = [{}] * (len(BENCH_ORDER) - 1)
+    taus[0], taus[3] = {"i(vsensep)": plus}, {"i(vsensen)": minus}  # the 0 to +1 and 0 to -1 edges
+    _, _, charges, asymmetry = measure(write_raw(tmp_path / "settle.data", bench(taus=taus)))
+    assert charges["+1"] == pytest.approx(first_order_charge(plus), rel=1e-3, abs=0)
+    assert charges["-1"] == pytest.approx(first_order_charge(minus), rel=1e-3, abs=0)
+    hand = 100 * abs(first_order_charge(plus) - first_order_charge(minus)) / (UNIT * settling.TSUB)
+    assert asymmetry == pytest.approx(hand, rel=1e-3)
+
+
+def test_integral_over_a_window_between_time_points():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 2.0, 2.0, 0.0])
+    # By hand: 1 to 2 on the rising and falling halves and 2 on the flat middle.
+    assert settling.integral(time, wave, 0.5, 2.5) == pytest.approx(0.5 * (1 + 2) / 2 + 1 * 2 + 0.5 * (2 + 1) / 2)
+    assert settling.integral(time, wave, 1.0, 2.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 2.0), (1.0, 3.1)])
+def test_integral_outside_the_trace_fails(start, stop):
+    with pytest.raises(settling.SettleError, match="runs outside the trace"):
+        settling.integral(np.array([0.0, 1.0, 2.0, 3.0]), np.zeros(4), start, stop)
+
+
+def test_trace_that_starts_inside_the_charge_lead_fails(tmp_path, capsys):
+    vectors = bench()
+    keep = vectors["time"] >= START + HOLD - 0.4e-9  # the first 0 to +1 edge is at START + HOLD
+    error = failing(tmp_path, capsys, {name: wave[keep] for name, wave in vectors.items()})
+    assert "settle.data" in error
 
 
 # FAILURES

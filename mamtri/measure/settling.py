@@ -49,6 +49,17 @@ def mean(time, wave, start, end):
     return np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
+def integral(time, wave, start, stop):
+    """Trapezoid integral of the sampled wave over exactly start to stop, its ends interpolated."""
+    if start < time[0] or stop > time[-1]:
+        raise SettleError(f"the window from {start * 1e9:.3f} ns to {stop * 1e9:.3f} ns runs outside the trace "
+                          f"({time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns)")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]))
+    return float(np.trapezoid(values, times))
+
+
 def settling_time(time, wave, start, end, final, band):
     """Last time after start that wave leaves final +/- band, before end, counted from start."""
     inside = np.nonzero((time >= start) & (time <= end))[0]
@@ -157,9 +168,10 @@ def measure(plot):
                 if stop > limit + 1e-15:
                     raise SettleError(f"the charge window of the 0 to {target} edge at {edge.time * 1e9:.3f} ns runs "
                                       f"{TSUB * 1e9:.3f} ns, past the next edge or the end at {limit * 1e9:.3f} ns")
-                inside = (time >= start) & (time <= stop)
-                ideal = np.where(time[inside] < edge.time, previous, edge.final[output])
-                charges[target] = float(np.trapezoid(currents[output][inside] - ideal, time[inside]))
+                # The ideal step is integrated exactly. On the time points, a trapezoid spreads it over the
+                # step before the 50% point and moves each charge by up to half a step of unit current.
+                ideal = previous * (edge.time - start) + edge.final[output] * (stop - edge.time)
+                charges[target] = integral(time, currents[output], start, stop) - ideal
                 break
     asymmetry = None
     if len(charges) == 2:
