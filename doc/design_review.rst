@@ -266,3 +266,7 @@ The cell's own benches and a stand-in study showed the cell as first built missi
      - serious
      - Cascode gates switched to VKEEP while off, two sg13_hv_pmos per path
      - states and rout benches at 1.35, 1.65 and 1.95 V
+   * - Ideal step integrated on time points moved each charge by up to half a step; asymmetry printed 0.023% against 0.087% at tt
+     - minor
+     - Ideal step integrated exactly
+     - tests with the 50% point on and off time points

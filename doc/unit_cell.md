@@ -137,7 +137,7 @@ The figures follow the Verification section of the plan:
 - vce_max is the largest VCE of the cell's and the replica's npn13G2, the sink cascodes included, over every operating point and the whole ramp.
 - cascode_vce_mv is the smallest VCE of the sink cascode (sw minus col) over +1, -1 and 0, and cascode_base_pct its base current in +1, taken from VCB through a sense source, as a share of the unit current.
 - t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. mamtri.measure.settling measures it from the waveform after each run. A state rests only while every control and every keeper line sits at a rail and one control is low, and its settled value is the mean over the last 0.5 ns of the longest such stretch, so no keeper edge of the next change enters it. A step of more than the band between two points also counts as unsettled, so ringing never reads as settled.
-- q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges (from 0.5 ns before the edge to Tsub after it, against an ideal step) as a share of I Tsub.
+- q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges as a share of I Tsub. Each charge is the integral of the output current from 0.5 ns before the 50% point of the incoming control to Tsub after it, less that of an ideal step at the 50% point from the previous settled level to the new one. The current's integral takes the trapezoids of the sampled waveform with both ends of the window interpolated, and the ideal step is integrated exactly, so the charge does not move with where the 50% point falls between time points.
 - sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
 - lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3). The same check prints hv_vmax and hv_over for the sg13_hv devices against 3.3 V and gates nothing. The devices that it counts over 3.3 V are the bench bias's two followers, whose drains sit on VHV (3.63 V at the ff corners). The cell's own hv devices reach 2.61 V at most, an output cascode's gate to bulk at ss_cold during the settle edges, read from the states and settle runs of the sign-off run at every corner with the same check's functions over the cell's devices alone.
 
@@ -162,7 +162,7 @@ The replica takes OUTN so that the planted dump_shorted fault, which moves the d
 
 ## Figures over corners
 
-From `signoff run signoff/idac_unit.toml` on the tree of commit 4fe3ea2, on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt.
+From `signoff run signoff/idac_unit.toml` on the tree of commit 4fe3ea2, on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt. The asym row comes from `signoff sim signoff/idac_unit.toml settle` at the five corners with the transition-charge measure of commit 8cccb98, which integrates the ideal step exactly. That run printed every settling time as the sign-off run did.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +171,7 @@ From `signoff run signoff/idac_unit.toml` on the tree of commit 4fe3ea2, on the 
 | rout, rout_mohm (MOhm) | 5 min | 346 | 529 | 56.4 | 2108 | 202 | met |
 | noise, in_1mhz_pa (pA/rtHz) | 2 max | 1.336 | 1.139 | 1.443 | 1.254 | 1.582 | met |
 | vce, vce_max (V) | 1.5 max | 1.114 | 1.035 | 1.087 | 0.870 | 0.937 | met |
-| asym, q_asym_pct (%, stretch) | 2 max | 0.0231 | 0.0216 | 0.0374 | 0.0171 | 0.0208 | met |
+| asym, q_asym_pct (%, stretch) | 2 max | 0.0871 | 0.0856 | 0.1013 | 0.0811 | 0.0848 | met, from the settle run named below |
 | mismatch, sigma_pct (%) | 0.5 max, every sample | 0.114 to 0.345 over 40 samples, worst in sample 17 | | | | | met |
 | lv_voltage, lv_vmax (V), own row | 1.65 max | 1.550 | 1.550 | 1.587 | 1.550 | 1.550 | met |
 | lv_voltage_edges, lv_vmax of the settle bench (V), own row | 1.65 max | 1.550 | 1.550 | 1.550 | 1.550 | 1.550 | met |
@@ -260,6 +260,8 @@ The sink cascode adds its own base shot noise, sqrt(2 q 27 nA) = 0.09 pA/rtHz, w
 - the output current then overshoots to 21.2 uA (6%) at 0.4 ns while sw and upn recharge from the output, and falls back to within 1% by 0.87 ns, about 0.25 ns for each factor of e.
 
 P1 at 2 um charges the gate node (3.9 fF to 4.7 fF of wiring, the cascode's gate and the two drains) quickly while its gate drive is large, and the last 50 mV come through P1 in triode. gz overshoots VCAS by 0.28 V as SWZ_N rises and needs about 0.8 ns to fall to VKEEP through P2, which does not enter the settling of OUTN.
+
+**Transition charge.** As a second computation of q_asym_pct, the tt waveform of the settle run of commit 8cccb98 was read again by a separate script. It finds the 50% points from the controls alone, takes the levels before and after each edge as means over 0.5 ns, resamples the current on a 0.05 ps grid and sums it, and subtracts the ideal step integrated exactly. It gave -2.1495 fC for 0 to +1 and -2.2044 fC for 0 to -1, an asymmetry of 0.0876%, against -2.1502 fC, -2.2047 fC and 0.0871% printed by the measure. The 0 to -1 charge is the larger at every corner, by 0.05 fC to 0.06 fC. gn carries 0.26 fF more wiring than gp, and its neighbour gz is closer over a longer stretch.
 
 ## Attempts
 
