@@ -178,19 +178,21 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
         anchors[upper.lower()] = canvas.rect("metal1", below[0], below[1], below[2], above[3])
 
     # SWITCH CONTROLS TO THE GATE SWITCHES
-    # Three metal3 tracks under the switches, each as long as the others, and each within the reach of
-    # the switch control stubs so the columns keep the same metal2. Every pad drop reaches the lowest
-    # track and meets its own through a via2.
+    # Three metal3 tracks under the switches, each as long as the others. Every pad drop and every
+    # switch control stub reaches the lowest track, so the columns keep the same metal2, and each meets
+    # its own track through a via2. The stubs may reach down over the sink cascode's ring, left of its
+    # collector bus.
     stubs = [moved(switches.anchors[port], sx, sy) for port in CONTROLS]
     lower_pads = [moved(gates.anchors[port], gx, gy) for port in CONTROLS]
     top = round(min(min(pad[1] for pad in lower_pads), min(stub[3] for stub in stubs) - TRACK_WIDTH) - PAD_TO_TRACK, 3)
     tracks = [(round(top - slot * TRACK_PITCH - TRACK_WIDTH, 3), round(top - slot * TRACK_PITCH, 3)) for slot in TRACK_ORDER]
     lowest = min(track[0] for track in tracks)
-    if lowest < min(stub[1] for stub in stubs) - 1e-9:
-        raise DrawError(f"{name}: the control tracks run below the switch controls ({lowest} um against {min(stub[1] for stub in stubs)} um)")
     left, right = min(pad[0] for pad in lower_pads), max(stub[2] for stub in stubs)
+    if lowest < cascode_collector[3] + TRACK_PITCH - 1e-9 and right > cascode_collector[0] - TRACK_PITCH + 1e-9:
+        raise DrawError(f"{name}: the control tracks would reach the sink cascode's collector bus")
     for pad, stub, (bottom, upper) in zip(lower_pads, stubs, tracks):
         canvas.rect("metal2", pad[0], lowest, pad[2], pad[3])
+        canvas.rect("metal2", stub[0], min(lowest, stub[1]), stub[2], stub[3])
         canvas.stack(pad[0], bottom, pad[2], upper, "metal2", "metal3")
         canvas.stack(stub[0], bottom, stub[2], upper, "metal2", "metal3")
         canvas.rect("metal3", left, bottom, right, upper)

@@ -266,7 +266,7 @@ def cascode_triple(layout, name="cascode_triple", width=2.0, length=0.45, source
     return Block(name, module, canvas, ports, anchors)
 
 
-def cascode_gates(layout, name="cascode_gates", width=2.0, keep_width=1.0, length=0.5, labels=True):
+def cascode_gates(layout, name="cascode_gates", width=4.0, keep_width=1.0, length=0.5, labels=True):
     """The gate switches of the three output cascodes: per path an sg13_hv_pmos P1 from VCAS, gated by
     the path's control (on with the path), and P2 from VKEEP, gated by its keeper line (on while the
     path is off), in one n-well on VCAS. Each pair's drains meet on a metal1 bridge that is stacked up
