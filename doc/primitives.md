@@ -19,7 +19,7 @@ Every block of Mamtri is built from a small set of primitives in mamtri/primitiv
 | switch_triple | mos.switch_triple | COL UPP UPN UPZ SWP_N SWN_N SWZ_N VNW | 3 sg13_lv_pmos in one n-well on VNW | 10.30 x 5.20 |
 | keeper_triple | mos.keeper_triple(w 0.5, l 0.5) | UPP UPN UPZ SWP SWN SWZ VKEEP | 3 sg13_hv_pmos in one n-well on VKEEP | 10.41 x 3.30 |
 | cascode_triple | mos.cascode_triple | OUTP OUTN DUMP UPP UPN UPZ GP GN GZ VSS | 3 sg13_hv_nmos, each with its own gate | 11.80 x 5.00 |
-| cascode_gates | mos.cascode_gates(w 2 and 1, l 0.5) | GP GN GZ SWP_N SWN_N SWZ_N SWP SWN SWZ VCAS VKEEP | 6 sg13_hv_pmos in one n-well on VCAS | 11.50 x 3.60 |
+| cascode_gates | mos.cascode_gates(w 4 and 1, l 0.5) | GP GN GZ SWP_N SWN_N SWZ_N SWP SWN SWZ VCAS VKEEP | 6 sg13_hv_pmos in one n-well on VCAS | 11.50 x 5.60 |
 | guard_ring | rings.guard_rings | D G S VNW VSS | 1 sg13_lv_pmos in an n-tap ring inside a p-tap ring | 6.03 x 6.69 |
 | dummy_edge | rppd.rppd_dummy_edge(count=3) | VSS | 3 dummy rppd segments | 11.40 x 15.60 |
 
@@ -59,7 +59,7 @@ keeper_triple draws three sg13_hv_pmos keepers (0.5 um by 0.5 um) at the same pi
 
 cascode_triple draws three sg13_hv_nmos under one thick-oxide region at the same pitch. Each source strip lines up with the upper strip of the switch below it, so the unit cell joins switch, keeper and cascode with one straight metal1 strip. Each gate has a pad of its own (GP, GN, GZ), because the gates are switched.
 
-cascode_gates draws the gate switches of the three cascodes, one pair for each path in one n-well on VCAS under one thick-oxide region. P1 (2 um by 0.5 um) connects the gate to VCAS and is driven by the path's own control, so it conducts while the path is on. P2 (1 um by 0.5 um) connects the gate to VKEEP and is driven by the path's keeper line, so it conducts while the path is off. P2 is placed turned through 180 degrees, so the two drains face each other across a 0.5 um gap and meet on a metal1 bridge, which a via stack takes up to metal4 for the gate line. The gate pads of P1 sit below the pairs and those of P2 above them, and the two pSD regions of a pair are joined (pSD.b). The sources land on a VCAS rail and a VKEEP rail on metal2, and an n-tap under the VCAS rail sits in each gap between the pairs. The bridge needs 0.6 um of overlap between the two drains, so P2 is refused below 0.84 um of width.
+cascode_gates draws the gate switches of the three cascodes, one pair for each path in one n-well on VCAS under one thick-oxide region. P1 (4 um by 0.5 um) connects the gate to VCAS and is driven by the path's own control, so it conducts while the path is on. P2 (1 um by 0.5 um) connects the gate to VKEEP and is driven by the path's keeper line, so it conducts while the path is off. P2 is placed turned through 180 degrees, so the two drains face each other across a 0.5 um gap and meet on a metal1 bridge, which a via stack takes up to metal4 for the gate line. The gate pads of P1 sit below the pairs and those of P2 above them, and the two pSD regions of a pair are joined (pSD.b). The sources land on a VCAS rail and a VKEEP rail on metal2, and an n-tap under the VCAS rail sits in each gap between the pairs. The bridge needs 0.6 um of overlap between the two drains, so P2 is refused below 0.84 um of width.
 
 ## Guard ring and dummy edge
 

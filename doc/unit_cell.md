@@ -14,14 +14,14 @@ The sink cascode keeps the large collector node (twelve collectors and 18 fF of 
 | switches | sg13_lv_pmos | w = 2 um, l = 0.13 um, ng = 1 | 3 | sw to upp, upn, upz; gates SWP_N, SWN_N, SWZ_N; bulk on VNW |
 | keepers | sg13_hv_pmos | w = 0.5 um, l = 0.5 um, ng = 1 | 3 | upp, upn, upz to VKEEP; gates SWP, SWN, SWZ; bulk on VKEEP |
 | cascodes | sg13_hv_nmos | w = 2 um, l = 0.45 um, ng = 1 | 3 | upp, upn, upz to OUTP, OUTN, DUMP; gates gp, gn, gz |
-| gates, P1 | sg13_hv_pmos | w = 2 um, l = 0.5 um, ng = 1 | 3 | VCAS to gp, gn, gz; gates SWP_N, SWN_N, SWZ_N; bulk on VCAS |
+| gates, P1 | sg13_hv_pmos | w = 4 um, l = 0.5 um, ng = 1 | 3 | VCAS to gp, gn, gz; gates SWP_N, SWN_N, SWZ_N; bulk on VCAS |
 | gates, P2 | sg13_hv_pmos | w = 1 um, l = 0.5 um, ng = 1 | 3 | VKEEP to gp, gn, gz; gates SWP, SWN, SWZ; bulk on VCAS |
 
 The degeneration is 116 um of 2 um wide rppd, about 15.4 kOhm with the contact heads (260 Ohm per square on 57.8 squares, plus 17.5 Ohm a head). Every dummy device has all its terminals on VSS. The twelve sink devices stay separate instances, because the kit models npn13G2 mismatch as 10% of IS for each instance whatever its size.
 
 The switch well sits on VNW. With the on switch's gate at VSS, VNW must stay at or below the 1.65 V that the SG13G2 Process Specification allows an sg13_lv device (VGS <= 1.65 V at 125 C, sections 2.1 to 2.3). At the hot corners it must also stay no more than 0.3 V below the highest off node, which the keepers hold at VKEEP, or the off switch's drain is forward-biased into the well. The keepers sit in a well of their own on VKEEP. An sg13_hv_pmos takes VSW on its gate against VKEEP and the node without coming near its own 3.3 V limit, which an sg13_lv keeper could not.
 
-The gate switches of the cascodes sit in one well on VCAS, the highest of their terminals. P1 is driven by its path's control and P2 by its keeper line, so neither needs a driver of its own. Because the lines swing only up to VSW, which lies 0.06 V (ff_cold) to 0.26 V (ss_hot) below VCAS in the bench bias, the off P1 and the on path's P2 are held just below threshold and not hard off. P1 sets the speed of the incoming gate's rise from VKEEP to VCAS, and 0.5 um is the length at which the SG13G2 Process Specification rates an sg13_hv_pmos for 3.3 V, since the on P1 has VCAS (up to 2.3 V) from gate to source. As P1 turns off, the outgoing gate overshoots VCAS through P1's gate-drain capacitance, and the largest voltage across any hv device of the cell, 2.61 V from gate to bulk of an output cascode at ss_cold over the settle edges, comes from that overshoot.
+The gate switches of the cascodes sit in one well on VCAS, the highest of their terminals. P1 is driven by its path's control and P2 by its keeper line, so neither needs a driver of its own. Because the lines swing only up to VSW, which lies 0.06 V (ff_cold) to 0.26 V (ss_hot) below VCAS in the bench bias, the off P1 and the on path's P2 are held just below threshold and not hard off. P1 sets the speed of the incoming gate's rise from VKEEP to VCAS. It is 4 um wide, where the settle figure stops improving: the settle deck at ss_hot on the extracted netlist of the cell with 2 um devices, with only P1's width and junctions changed, gave 0.874 ns, 0.687 ns, 0.441 ns and 0.436 ns for 2 um, 3 um, 4 um and 5 um. 0.5 um is the length at which the SG13G2 Process Specification rates an sg13_hv_pmos for 3.3 V, since the on P1 has VCAS (up to 2.3 V) from gate to source. As P1 turns off, the outgoing gate overshoots VCAS through P1's gate-drain capacitance, and the largest voltage across any hv device of the cell, 2.69 V from gate to bulk of an output cascode at ss_cold over the settle edges, comes from that overshoot.
 
 ## Ports
 
@@ -55,7 +55,7 @@ Each quad gathers its collectors on a metal2 bus above the devices, its bases on
 
 Each switch-to-cascode node is one straight metal1 strip from the switch's upper strip through its keeper's drain to its cascode's source. The keeper gate lines run on metal3 tracks across all three columns, so every node is crossed by all three lines alike. The three output columns are the same drawing at a 3.25 um pitch up to metal2, and only the via2 of each keeper gate differs (test_output_paths_identical compares the columns shape by shape).
 
-Each gate pair of P1 and P2 meets its cascode's gate through a metal4 riser, a metal5 track and a metal3 drop from the cascode's gate pad. The three metal5 tracks run from the leftmost riser to the rightmost pad, so the three gate lines have the same length, and the dump path's track lies between the other two, so gp and gn each have one neighbour, the same one. The tracks are spread over the 2.8 um between the keeper lines and the cascodes' gate pads, because an incoming gate rises while the outgoing one falls, which doubles the coupling between neighbours. The switch controls reach P1 on three metal3 tracks under the switches, and the keeper lines reach P2 where their tracks run on to the left. VKEEP reaches the pairs through a metal2 jog beside their well.
+Each gate pair of P1 and P2 meets its cascode's gate through a metal4 riser, a metal5 track and a metal3 drop from the cascode's gate pad. The three metal5 tracks run from the leftmost riser to the rightmost pad, so the three gate lines have the same length, and the dump path's track lies between the other two, so gp and gn each have one neighbour, the same one. The tracks are spread over the 2.8 um between the keeper lines and the cascodes' gate pads, because an incoming gate rises while the outgoing one falls, which doubles the coupling between neighbours. The switch controls reach P1 on three metal3 tracks under the switches, to which the switch control stubs reach down over the top of the sink cascode's ring, and the keeper lines reach P2 where their tracks run on to the left. VKEEP reaches the pairs through a metal2 jog beside their well.
 
 The placement is computed from each block's bounding box and anchors, so that a change of size needs no new coordinates.
 
@@ -80,21 +80,21 @@ Area, device count and total wiring capacitance come from the sign-off run `sign
 |---|---|---|
 | Area | 3227.0 um2 | sign-off run, idac_unit.area_um2 |
 | Devices matched in LVS | 48 (21 npn13G2, 12 rppd, 3 lv pmos, 3 hv nmos, 9 hv pmos) | sign-off run, lvs |
-| Wiring capacitance, whole cell | 130.4 fF | sign-off run, idac_unit.wiring_fF |
-| Wiring capacitance of upp, upn, upz | 1.256 fF, 1.254 fF, 1.251 fF | make wiring |
-| Wiring capacitance of gp, gn, gz | 3.93 fF, 4.18 fF, 4.72 fF | make wiring |
-| Wiring capacitance of sw | 4.95 fF | make wiring |
+| Wiring capacitance, whole cell | 131.7 fF | sign-off run, idac_unit.wiring_fF |
+| Wiring capacitance of upp, upn, upz | 1.255 fF, 1.253 fF, 1.251 fF | make wiring |
+| Wiring capacitance of gp, gn, gz | 4.12 fF, 4.38 fF, 4.92 fF | make wiring |
+| Wiring capacitance of sw | 4.93 fF | make wiring |
 | Wiring capacitance of col | 18.0 fF | make wiring |
 | Wiring capacitance of emit | 16.2 fF | make wiring |
 | Wiring capacitance of OUTP, OUTN, DUMP | 0.427 fF, 0.423 fF, 0.432 fF | make wiring |
 | Wiring capacitance of SWP, SWN, SWZ | 6.06 fF, 8.78 fF, 5.86 fF | make wiring |
-| Wiring capacitance of SWP_N, SWN_N, SWZ_N | 5.40 fF, 5.47 fF, 8.40 fF | make wiring |
+| Wiring capacitance of SWP_N, SWN_N, SWZ_N | 5.72 fF, 5.80 fF, 8.76 fF | make wiring |
 | Unit current at tt, VB = 0.96 V | 18.38 uA | make study-unit-op |
 | VB for 20 uA at tt | 0.987 V (interpolated between 0.985 V and 0.990 V) | make study-unit-op |
 | V(emit), V(col), V(sw) at 18.38 uA | 0.283 V, 0.877 V, 1.043 V | make study-unit-op |
 | Off-path current into OUTN, switch gate at 1.9 V, keeper on, cascode gate on VKEEP | 0.0013 pA | make study-unit-op |
 
-The switch-to-cascode nodes carry 1.25 fF of wiring each, equal to 5 aF. The gate lines differ by up to 0.8 fF, because gz lies between the other two and each riser and drop crosses the other tracks at a different place. gp and gz share 1.28 fF and gn and gz 1.45 fF. The middle keeper line carries more wiring than the outer two, and SWZ_N more than the other controls, because of the order of their tracks. These load the drivers, not a switching node.
+The switch-to-cascode nodes carry 1.25 fF of wiring each, equal to 5 aF. The gate lines differ by up to 0.8 fF, because gz lies between the other two and each riser and drop crosses the other tracks at a different place. The middle keeper line carries more wiring than the outer two, and SWZ_N more than the other controls, because of the order of their tracks. These load the drivers, not a switching node.
 
 As a hand check of the operating point, 10 segments of 11.6 um on 2.006 um of effective width give 15.04 kOhm, and 20 heads add 0.35 kOhm. With 15.39 kOhm, 0.283 V at the emitter is 18.41 uA. The run printed 18.38 uA at the output, 0.2% less, which is the base current of the sink devices and that of the sink cascode (0.13% each at tt, see Sink cascode).
 
@@ -139,7 +139,7 @@ The figures follow the Verification section of the plan:
 - t_settle_ns is the last time either output current leaves 1% of the unit current around its settled value, counted from the 50% point of the incoming control, worst over the six edges. mamtri.measure.settling measures it from the waveform after each run. A state rests only while every control and every keeper line sits at a rail and one control is low, and its settled value is the mean over the last 0.5 ns of the longest such stretch, so no keeper edge of the next change enters it. A step of more than the band between two points also counts as unsettled, so ringing never reads as settled.
 - q_asym_pct is the difference of the 0 to +1 and 0 to -1 transition charges as a share of I Tsub. Each charge is the integral of the output current from 0.5 ns before the 50% point of the incoming control to Tsub after it, less that of an ideal step at the 50% point from the previous settled level to the new one. The current's integral takes the trapezoids of the sampled waveform with both ends of the window interpolated, and the ideal step is integrated exactly, so the charge does not move with where the 50% point falls between time points.
 - sigma_pct is the RMS deviation of the twenty cells' currents from their mean, as a share of the mean, within each sample. Every one of the 40 samples must hold.
-- lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3). The same check prints hv_vmax and hv_over for the sg13_hv devices against 3.3 V and gates nothing. The devices that it counts over 3.3 V are the bench bias's two followers, whose drains sit on VHV (3.63 V at the ff corners). The cell's own hv devices reach 2.61 V at most, an output cascode's gate to bulk at ss_cold during the settle edges, read from the states and settle runs of the sign-off run at every corner with the same check's functions over the cell's devices alone.
+- lv_vmax comes from mamtri.measure.voltages (doc/checks.md) after each states and settle run. It reads every operating point, every point of the ramp and the settle bench's six edges on a 10 ps grid, and takes the largest voltage across any terminal pair of any sg13_lv device. Two own rows (lv_voltage and lv_voltage_edges) hold it to the 1.65 V of the SG13G2 Process Specification (sections 2.1 to 2.3). The same check prints hv_vmax and hv_over for the sg13_hv devices against 3.3 V and gates nothing. The devices that it counts over 3.3 V are the bench bias's two followers, whose drains sit on VHV (3.63 V at the ff corners). The cell's own hv devices reach 2.69 V at most, an output cascode's gate to bulk at ss_cold during the settle edges, read from the states and settle runs of the sign-off run at every corner with the same check's functions over the cell's devices alone.
 
 Every bench ties every node to ground through 1 TOhm (rshunt in the spice options of signoff/idac_unit.toml). The dummy npn13G2, every terminal on VSS, leave internal nodes that make the first Jacobian singular, and without that path the operating points of the rout and noise benches were lost at ff_cold and the -1 point of the cell with the planted dump short at ff_cold. The 1 TOhm adds 1.65 pA to an output's reading (8e-6% of a unit), lowers a 4 GOhm chord by 0.4% and adds 0.13 fA/rtHz of noise. The mismatch deck also starts with gmin stepping (noopiter), because plain Newton on 21 cells spends half a minute on the singular start. The states deck keeps plain Newton, because starting with gmin stepping took its power-up ramp at ss_cold into a state with 1.72 V across the replica's on switch (see Power-up below).
 
@@ -162,23 +162,23 @@ The replica takes OUTN so that the planted dump_shorted fault, which moves the d
 
 ## Figures over corners
 
-From `signoff run signoff/idac_unit.toml` on the tree of commit 4fe3ea2, on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt. The asym row comes from `signoff sim signoff/idac_unit.toml settle` at the five corners with the transition-charge measure of commit 8cccb98, which integrates the ideal step exactly. That run printed every settling time as the sign-off run did.
+From `signoff run signoff/idac_unit.toml` on the tree of commit d37766a, on the extracted cell with the bench bias. The mismatch row runs 40 samples at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| settle, t_settle_ns (ns) | 1.2 max | 0.572 | 0.546 | 0.874 | 0.421 | 0.667 | met |
-| zero_state, i_zero_pct (%) | 0.01 max | 0.00011 | 0.00012 | 0.00015 | 8.5e-5 | 9.9e-5 | met |
-| rout, rout_mohm (MOhm) | 5 min | 346 | 529 | 56.4 | 2108 | 202 | met |
+| settle, t_settle_ns (ns) | 1.2 max | 0.327 | 0.324 | 0.439 | 0.335 | 0.347 | met |
+| zero_state, i_zero_pct (%) | 0.01 max | 0.00015 | 0.00016 | 0.00021 | 0.00012 | 0.00014 | met |
+| rout, rout_mohm (MOhm) | 5 min | 346 | 529 | 56.3 | 2108 | 202 | met |
 | noise, in_1mhz_pa (pA/rtHz) | 2 max | 1.336 | 1.139 | 1.443 | 1.254 | 1.582 | met |
-| vce, vce_max (V) | 1.5 max | 1.114 | 1.035 | 1.087 | 0.870 | 0.937 | met |
-| asym, q_asym_pct (%, stretch) | 2 max | 0.0871 | 0.0856 | 0.1013 | 0.0811 | 0.0848 | met, from the settle run named below |
-| mismatch, sigma_pct (%) | 0.5 max, every sample | 0.114 to 0.345 over 40 samples, worst in sample 17 | | | | | met |
+| vce, vce_max (V) | 1.5 max | 1.116 | 1.035 | 1.089 | 0.885 | 0.939 | met |
+| asym, q_asym_pct (%, stretch) | 2 max | 0.0508 | 0.0494 | 0.0640 | 0.0440 | 0.0500 | met |
+| mismatch, sigma_pct (%) | 0.5 max, every sample | 0.140 to 0.343 over 40 samples, worst in sample 34 | | | | | met |
 | lv_voltage, lv_vmax (V), own row | 1.65 max | 1.550 | 1.550 | 1.587 | 1.550 | 1.550 | met |
 | lv_voltage_edges, lv_vmax of the settle bench (V), own row | 1.65 max | 1.550 | 1.550 | 1.550 | 1.550 | 1.550 | met |
 | cascode_vce, cascode_vce_mv (mV), own row | 100 min | 141.9 | 134.4 | 141.7 | 143.7 | 152.0 | met |
 | bench_unit_states, i_unit_ua (uA), own row | 19 to 21 | 20.03 | 19.89 | 19.96 | 20.10 | 20.14 | met, and the same in the noise and settle benches |
-| dump_feed_states, dump_mv (mV), own row | 50 max | 2.17 | 2.20 | 2.26 | 2.09 | 2.14 | met |
-| dump_feed_settle, dump_mv (mV), own row | 50 max | 1.12 | 1.13 | 1.09 | 1.14 | 1.10 | met |
+| dump_feed_states, dump_mv (mV), own row | 50 max | 2.17 | 2.21 | 2.26 | 2.10 | 2.15 | met |
+| dump_feed_settle, dump_mv (mV), own row | 50 max | 1.07 | 1.07 | 1.05 | 1.08 | 1.06 | met |
 
 DUMP stays within 1.01 mV of vcm in the rout bench and within 1e-6 mV in the noise and mismatch benches, where no cell is in 0. settle_driven is not measured, because the driven bench needs the switch driver.
 
@@ -187,8 +187,8 @@ Other figures that the same run printed:
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Zero-state current, largest DC value (%) | 1.9e-5 | 2.0e-5 | 2.0e-5 | 1.9e-5 | 2.0e-5 |
-| Zero-state current, largest transient value (%) | 0.00011 | 0.00012 | 0.00015 | 8.5e-5 | 9.9e-5 |
-| Current into OUTP 0.5 ns after +1 to 0, outputs at 1.65 V (nA) | 25.3 | 20.6 | 88.2 | 4.2 | 39.8 |
+| Zero-state current, largest transient value (%) | 0.00015 | 0.00016 | 0.00021 | 0.00012 | 0.00014 |
+| Current into OUTP 0.5 ns after +1 to 0, outputs at 1.65 V (nA) | 39.7 | 33.5 | 122.7 | 7.7 | 60.0 |
 | Largest off-path current over 1.35 V to 1.95 V, rout bench (pA) | 3.9 | 3.9 | 4.0 | 3.9 | 4.0 |
 | VB - V(col) in +1 (mV) | 100.1 | 100.9 | 99.5 | 100.7 | 98.8 |
 | VCAS - VKEEP (mV) | 461 | 526 | 557 | 362 | 385 |
@@ -196,7 +196,7 @@ Other figures that the same run printed:
 | Sink cascode base current (% of the unit) | 0.135 | 0.126 | 0.417 | 0.039 | 0.133 |
 | Noise of the cell alone on a quiet VB (pA/rtHz) | 0.984 | 0.848 | 1.070 | 0.920 | 1.149 |
 
-The off paths now leak a few pA. The DC value is about 3.9 pA into either output at every corner and output level, of which 1.65 pA at 1.65 V is the 1 TOhm to ground. The transient values are the larger, 17 pA to 29 pA on average over the sample, because the outgoing cascode's gate falls to VKEEP through P2 over about 1 ns and its path conducts on a little while it does. At ss_hot the +1 to 0 step still carries 88 nA into OUTP 0.5 ns after the edge.
+The off paths now leak a few pA. The DC value is about 3.9 pA into either output at every corner and output level, of which 1.65 pA at 1.65 V is the 1 TOhm to ground. The transient values are the larger, 21 pA to 42 pA on average over the sample, because the outgoing cascode's gate falls to VKEEP through P2 over about 1 ns and its path conducts on a little while it does. At ss_hot the +1 to 0 step still carries 123 nA into OUTP 0.5 ns after the edge.
 
 The bench bias adds 0.35 pA/rtHz to 0.43 pA/rtHz to the noise figure, mostly the flicker noise of the second follower. That is a property of the bench bias, whose follower runs at 20 uA and is no design for noise, and the bias block has its own VB noise target.
 
@@ -206,13 +206,13 @@ The outputs sit on the consumer's virtual ground at 1.65 V and must work from 1.
 
 | Zero state, i_zero (%), DC and transient | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Outputs at 1.35 V (i_zero_low_pct) | 9.8e-5 | 9.9e-5 | 0.00014 | 7.1e-5 | 9.5e-5 |
-| Outputs at 1.65 V (i_zero_mid_pct) | 0.00011 | 0.00012 | 0.00015 | 8.4e-5 | 9.8e-5 |
-| Outputs at 1.95 V (i_zero_high_pct) | 0.00011 | 0.00012 | 0.00015 | 8.5e-5 | 9.9e-5 |
+| Outputs at 1.35 V (i_zero_low_pct) | 0.00014 | 0.00014 | 0.00021 | 0.00011 | 0.00014 |
+| Outputs at 1.65 V (i_zero_mid_pct) | 0.00015 | 0.00016 | 0.00021 | 0.00012 | 0.00014 |
+| Outputs at 1.95 V (i_zero_high_pct) | 0.00015 | 0.00016 | 0.00021 | 0.00012 | 0.00014 |
 
 | Output resistance | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| On path plus 19 off paths, smallest chord or slope (MOhm) | 346 | 529 | 56.4 | 2108 | 202 |
+| On path plus 19 off paths, smallest chord or slope (MOhm) | 346 | 529 | 56.3 | 2108 | 202 |
 | On path alone, chord from 1.35 V to 1.65 V (MOhm) | 635 | 1326 | 100 | 4038 | 307 |
 | Output cascode VDS with the output at 1.35 V (mV) | 306 | 201 | 383 | 260 | 458 |
 
@@ -243,7 +243,7 @@ At both ends the zero-state row holds with a wide margin, so the window's floor 
 
 ## Power-up
 
-The states bench's ramp brings VHV up over 10 us and IREF from 2 us to 12 us, with the bench bias's lines following VB and VNW taken from VHV up to its 1.55 V. On the path that the sign-off run takes, the largest sg13_lv voltage over the ramp is 1.59 V (ss_hot) and the largest VCE 1.11 V (tt). The ramp is not unique, though. A run at ss_cold that started its operating points with gmin stepping (noopiter) took the ramp into a state in which the replica's on switch had 1.72 V from drain to gate at 10.5 us and VCE reached 1.47 V. That is the hazard of finding 32 of the plan's review: an on path without current floats up towards VCAS less a threshold while its switch gate sits at VSS. The bench bias has no start-up order beyond its lines following VB, so the bias block must bring VCAS up only once the current flows, and its power-up bench must show it at every corner (idac:bias:startup).
+The states bench's ramp brings VHV up over 10 us and IREF from 2 us to 12 us, with the bench bias's lines following VB and VNW taken from VHV up to its 1.55 V. On the path that the sign-off run takes, the largest sg13_lv voltage over the ramp is 1.59 V (ss_hot) and the largest VCE 1.12 V (tt). The ramp is not unique, though. A run at ss_cold that started its operating points with gmin stepping (noopiter) took the ramp into a state in which the replica's on switch had 1.72 V from drain to gate at 10.5 us and VCE reached 1.47 V. That is the hazard of finding 32 of the plan's review: an on path without current floats up towards VCAS less a threshold while its switch gate sits at VSS. The bench bias has no start-up order beyond its lines following VB, so the bias block must bring VCAS up only once the current flows, and its power-up bench must show it at every corner (idac:bias:startup).
 
 ## Hand checks
 
@@ -254,14 +254,13 @@ The states bench's ramp brings VHV up over 10 us and IREF from 2 us to 12 us, wi
 
 The sink cascode adds its own base shot noise, sqrt(2 q 27 nA) = 0.09 pA/rtHz, which lands in the output as a loss of the collector current. Summed in quadrature with the above it adds 0.004 pA/rtHz.
 
-**Settling tail.** After the incoming switch turns on, sw recovers through the on switch and the hv cascode, while col stays put behind the sink cascode. With the cascode's 1/gm of 5.3 kOhm at 20 uA (156 uS with 20% for the body effect) and 1.5 kOhm of switch, the node sees 6.8 kOhm. Its capacitance is 4.9 fF of wiring, the sink cascode's collector, three switch sources and the on path's upper node, about 14 fF as the plan estimates, so the time constant is 0.095 ns. With the switched gates the incoming cascode also has to wait for its own gate. A rerun of the sign-off settle deck at ss_hot that also wrote gn, gz and VCAS showed the edge 0 to -1 as follows:
-- gn is pushed about 0.1 V up as the keeper line SWN rises and back down as SWN_N falls (the gate-drain capacitances of P2 and P1), then rises from VKEEP (1.55 V) to 2.048 V at 0.2 ns and 2.082 V at 0.3 ns after the edge, 15 mV below VCAS;
-- while the gate is low the cascode cannot pass the unit current, so the sink pulls sw down to 0.899 V, 36 mV below its final level;
-- the output current then overshoots to 21.2 uA (6%) at 0.4 ns while sw and upn recharge from the output, and falls back to within 1% by 0.87 ns, about 0.25 ns for each factor of e.
+**Settling tail.** After the incoming switch turns on, sw recovers through the on switch and the hv cascode, while col stays put behind the sink cascode. With the cascode's 1/gm of 5.3 kOhm at 20 uA (156 uS with 20% for the body effect) and 1.5 kOhm of switch, the node sees 6.8 kOhm. Its capacitance is 4.9 fF of wiring, the sink cascode's collector, three switch sources and the on path's upper node, about 14 fF as the plan estimates, so the time constant is 0.095 ns. With the switched gates the incoming cascode also waits for its own gate. A rerun of the settle deck of the sign-off run on commit d37766a at ss_hot that also wrote gn, gz and VCAS showed the edge 0 to -1 as follows:
+- gn is pushed about 0.1 V up as the keeper line SWN rises and back down as SWN_N falls (the gate-drain capacitances of P2 and P1), then rises from VKEEP (1.55 V) to 2.059 V at 0.15 ns and 2.078 V at 0.2 ns after the edge, 17 mV below VCAS;
+- meanwhile the sink pulls sw down to 0.924 V, about 10 mV below where it ends the state, and the output current overshoots by 0.8% at 0.4 ns while sw and upn recharge from the output, so OUTN settles in 0.263 ns.
 
-P1 at 2 um charges the gate node (3.9 fF to 4.7 fF of wiring, the cascode's gate and the two drains) quickly while its gate drive is large, and the last 50 mV come through P1 in triode. gz overshoots VCAS by 0.28 V as SWZ_N rises and needs about 0.8 ns to fall to VKEEP through P2, which does not enter the settling of OUTN.
+The worst edges at ss_hot are +1 to -1 on OUTN (0.439 ns) and the outputs that are left on +1 to -1 and +1 to 0 (0.40 ns to 0.42 ns). gz overshoots VCAS by 0.34 V as SWZ_N rises and falls to VKEEP through P2 in about 1 ns, which does not enter the settling of OUTN.
 
-**Transition charge.** As a second computation of q_asym_pct, the tt waveform of the settle run of commit 8cccb98 was read again by a separate script. It finds the 50% points from the controls alone, takes the levels before and after each edge as means over 0.5 ns, resamples the current on a 0.05 ps grid and sums it, and subtracts the ideal step integrated exactly. It gave -2.1495 fC for 0 to +1 and -2.2044 fC for 0 to -1, an asymmetry of 0.0876%, against -2.1502 fC, -2.2047 fC and 0.0871% printed by the measure. The 0 to -1 charge is the larger at every corner, by 0.05 fC to 0.06 fC. gn carries 0.26 fF more wiring than gp, and its neighbour gz is closer over a longer stretch.
+**Transition charge.** As a second computation of q_asym_pct, the tt waveform of the sign-off run on commit d37766a was read again by a separate script. It finds the 50% points from the controls alone, takes the levels before and after each edge as means over 0.5 ns, resamples the current on a 0.05 ps grid and sums it, and subtracts the ideal step integrated exactly. It gave -2.2562 fC for 0 to +1 and -2.2875 fC for 0 to -1, an asymmetry of 0.0499%, against -2.2558 fC, -2.2876 fC and 0.0508% printed by the measure. The 0 to -1 charge is the larger at every corner, by 0.03 fC to 0.04 fC, and gn carries 0.26 fF more wiring than gp.
 
 ## Attempts
 
@@ -270,7 +269,7 @@ P1 at 2 um charges the gate node (3.9 fF to 4.7 fF of wiring, the cascode's gate
 | 1 | Three switches in one n-well on VSW (the cell as first drawn) | states bench at tt, ss_hot, ff_hot with the bench bias and its VSW from the replica's off nodes | VSW ran away to 3.7 V, because the off node follows the well through the p+ junction and the well is VSW. With VSW fixed at 1.9 V, the on switch has VSS on its gate and 1.9 V on its bulk, beyond the 1.65 V of the SG13G2 Process Specification |
 | 2 | One n-well per switch, tied to its own upper node (commit 9b14170) | sign-off run on commit 7241747 | lv_vmax at most 1.33 V and every row but zero_state met on the extracted cell, but the well junction that Magic does not extract put settling at 1.16 ns to 2.42 ns in a stand-in study with the kit's junction added, and the turn-off tail gave 0.026% to 0.027% at ss_hot and ff_hot |
 | 3 | An npn13G2 sink cascode, sg13_hv_pmos keepers on VKEEP and the switch well on VNW (commit ea60f5d) | sign-off run on commit 1bc3699 | Every row met at every corner with the outputs at 1.65 V: settling 0.39 ns to 0.66 ns, zero state 0.00077% or less, Rout 100 MOhm or more |
-| 4 | The cascodes' gates switched between VCAS and VKEEP (this cell) | sign-off run named under Figures over corners | Every row met at every corner over the output range: settling 0.42 ns to 0.87 ns, zero state 0.00015% or less, Rout 56 MOhm or more as the array sees it |
+| 4 | The cascodes' gates switched between VCAS and VKEEP (this cell) | sign-off run named under Figures over corners | Every row met at every corner over the output range: settling 0.32 ns to 0.44 ns, zero state 0.00021% or less, Rout 56 MOhm or more as the array sees it |
 
 ## Settle map and operating window
 
