@@ -214,12 +214,17 @@ def test_every_switch_bulk_on_vnw(blocks):
     assert [connections(text, f"m{path.lower()}")["b"] for path in mos.PATHS] == ["VNW"] * 3
 
 
+def well_taps(block, devices):
+    """The n-taps of a block that has one n-well holding all its p+ devices, of which there are so many."""
+    well = region(block, "nwell")
+    inside = region(block, "activ") & region(block, "psd")
+    assert well.count() == 1 and inside.count() == devices and (inside - well).is_empty()
+    return (region(block, "activ") - region(block, "psd")) & well
+
+
 def test_switch_well_tapped_only_to_vnw(blocks):
     block = blocks["switch_triple"]
-    well = region(block, "nwell")
-    switches = region(block, "activ") & region(block, "psd")
-    taps = (region(block, "activ") - region(block, "psd")) & well
-    assert well.count() == 1 and switches.count() == 3 and (switches - well).is_empty()
+    taps = well_taps(block, 3)
     assert taps.count() >= 1
 
     # no tap may reach a switching node
@@ -276,10 +281,7 @@ def test_each_cascode_gate_is_its_own_paths(unit):
 
 def test_gate_switch_well_tapped_only_to_vcas(blocks):
     block = blocks["cascode_gates"]
-    well = region(block, "nwell")
-    devices = region(block, "activ") & region(block, "psd")
-    taps = (region(block, "activ") - region(block, "psd")) & well
-    assert well.count() == 1 and devices.count() == 6 and (devices - well).is_empty()
+    taps = well_taps(block, 6)
     assert taps.count() == 2
     for tap in taps.each():
         _, upper = joined(block, region(block, "metal1").interacting(region(block, "cont") & db.Region(tap)))
