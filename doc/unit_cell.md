@@ -21,7 +21,7 @@ The degeneration is 116 um of 2 um wide rppd, about 15.4 kOhm with the contact h
 
 The switch well sits on VNW. With the on switch's gate at VSS, VNW must stay at or below the 1.65 V that the SG13G2 Process Specification allows an sg13_lv device (VGS <= 1.65 V at 125 C, sections 2.1 to 2.3). At the hot corners it must also stay no more than 0.3 V below the highest off node, which the keepers hold at VKEEP, or the off switch's drain is forward-biased into the well. The keepers sit in a well of their own on VKEEP. An sg13_hv_pmos takes VSW on its gate against VKEEP and the node without coming near its own 3.3 V limit, which an sg13_lv keeper could not.
 
-The gate switches of the cascodes sit in one well on VCAS, the highest of their terminals. P1 is driven by its path's control and P2 by its keeper line, so neither needs a driver of its own. Because the lines swing only up to VSW, which lies 0.06 V (ff_cold) to 0.26 V (ss_hot) below VCAS in the bench bias, the off P1 and the on path's P2 are held just below threshold and not hard off. P1 sets the speed of the incoming gate's rise from VKEEP to VCAS. It is 4 um wide, where the settle figure stops improving: the settle deck at ss_hot on the extracted netlist of the cell with 2 um devices, with only P1's width and junctions changed, gave 0.874 ns, 0.687 ns, 0.441 ns and 0.436 ns for 2 um, 3 um, 4 um and 5 um. 0.5 um is the length at which the SG13G2 Process Specification rates an sg13_hv_pmos for 3.3 V, since the on P1 has VCAS (up to 2.3 V) from gate to source. As P1 turns off, the outgoing gate overshoots VCAS through P1's gate-drain capacitance, and the largest voltage across any hv device of the cell, 2.69 V from gate to bulk of an output cascode at ss_cold over the settle edges, comes from that overshoot.
+The gate switches of the cascodes sit in one well on VCAS, the highest of their terminals at rest. P1 is driven by its path's control and P2 by its keeper line, so neither needs a driver of its own. Because the lines swing only up to VSW, which lies 0.06 V (ff_cold) to 0.26 V (ss_hot) below VCAS in the bench bias, the off P1 and the on path's P2 are held just below threshold and not hard off. P1 sets the speed of the incoming gate's rise from VKEEP to VCAS. It is 4 um wide, where the settle figure stops improving: the settle deck at ss_hot on the extracted netlist of the cell with 2 um devices, with only P1's width and junctions changed, gave 0.874 ns, 0.687 ns, 0.441 ns and 0.436 ns for 2 um, 3 um, 4 um and 5 um. 0.5 um is the length at which the SG13G2 Process Specification rates an sg13_hv_pmos for 3.3 V, since the on P1 has VCAS (up to 2.3 V) from gate to source. As P1 turns off, the outgoing gate overshoots VCAS through P1's gate-drain capacitance, and the largest voltage across any hv device of the cell, 2.69 V from gate to bulk of an output cascode at ss_cold over the settle edges, comes from that overshoot. For that moment the p+ drains of the outgoing pair sit above their well, by 0.34 V at ss_hot in the rerun described under Hand checks.
 
 ## Ports
 
