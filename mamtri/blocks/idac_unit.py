@@ -1,6 +1,6 @@
 from mamtri import kit, schematic
 from mamtri.draw import TAP_WIDTH, Block, Canvas, DrawError, moved, on_grid, snap
-from mamtri.primitives.mos import CONTROLS, GATES, KEEPERS, OUTPUTS, UPPER, WELL_SPACE, cascode_gates, cascode_triple, keeper_triple, switch_triple
+from mamtri.primitives.mos import CONTROLS, GATES, KEEPERS, OUTPUTS, TRACK_PITCH, TRACK_WIDTH, UPPER, WELL_SPACE, cascode_gates, cascode_triple, keeper_triple, switch_triple
 from mamtri.primitives.npn import NPN_PITCH_X, npn_array, npn_quad
 from mamtri.primitives.rppd import rppd_resistor
 
@@ -20,8 +20,6 @@ RISER_WIDTH = 1.0  # node sw from the sink cascode's collector bus up to the swi
 VCB_REACH = 0.8  # VCB port beyond the sink cascode's ring
 OXIDE_TO_NACTIV = 0.62  # NW.d1, keeper well to the cascodes' diffusion
 OXIDE_SPACE = 0.86  # TGO.e, keeper oxide to cascode oxide
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.55
 PAD_TO_TRACK = 0.15  # a gate pad of the cascode gate switches to the nearest track of its line
 JOG_SPACE = 0.4  # the VKEEP jog beside the gate switches' well
 GATE_TRACK_SPACE = 0.4  # the cascode gates' lowest drop, on metal3, above the keeper lines
@@ -36,6 +34,11 @@ TRACK_ORDER = (0, 2, 1)  # P, N, Z
 # Under 0.5 um the collector bar of the switches comes within M2.b of the gate pads.
 SWITCH_WIDTH = (0.5, 10.0)
 CASCODE_WIDTH = (0.5, 10.0)
+
+
+def track_levels(top, pitch):
+    """Bottom and top of three tracks of TRACK_WIDTH below top at the given pitch, in TRACK_ORDER."""
+    return [(round(top - slot * pitch - TRACK_WIDTH, 3), round(top - slot * pitch, 3)) for slot in TRACK_ORDER]
 
 
 def check_sizes(quads, segments, switch_width, cascode_width):
@@ -185,7 +188,7 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     stubs = [moved(switches.anchors[port], sx, sy) for port in CONTROLS]
     lower_pads = [moved(gates.anchors[port], gx, gy) for port in CONTROLS]
     top = round(min(min(pad[1] for pad in lower_pads), min(stub[3] for stub in stubs) - TRACK_WIDTH) - PAD_TO_TRACK, 3)
-    tracks = [(round(top - slot * TRACK_PITCH - TRACK_WIDTH, 3), round(top - slot * TRACK_PITCH, 3)) for slot in TRACK_ORDER]
+    tracks = track_levels(top, TRACK_PITCH)
     lowest = min(track[0] for track in tracks)
     left, right = min(pad[0] for pad in lower_pads), max(stub[2] for stub in stubs)
     if lowest < cascode_collector[3] + TRACK_PITCH - 1e-9 and right > cascode_collector[0] - TRACK_PITCH + 1e-9:
@@ -218,7 +221,7 @@ def idac_unit(layout, name="idac_unit", quads=3, segments=10, switch_width=2.0, 
     top = min(pad[3] for pad in cascode_pads)
     floor = round(max(track[3] for track in keeper_tracks) + GATE_TRACK_SPACE, 3)
     pitch = snap((top - floor - TRACK_WIDTH) / 2)
-    tracks = [(round(top - slot * pitch - TRACK_WIDTH, 3), round(top - slot * pitch, 3)) for slot in TRACK_ORDER]
+    tracks = track_levels(top, pitch)
     lowest, highest = min(track[0] for track in tracks), max(track[1] for track in tracks)
     left, right = min(riser[0] for riser in risers), max(pad[2] for pad in cascode_pads)
     for pad, riser, (bottom, upper) in zip(cascode_pads, risers, tracks):

@@ -313,14 +313,15 @@ def cascode_gates(layout, name="cascode_gates", width=4.0, keep_width=1.0, lengt
         stacks.append(canvas.stack(round(middle - 0.25, 3), round(bridge[0] + 0.08, 3), round(middle + 0.25, 3), round(bridge[0] + 0.38, 3), "metal1", "metal4"))
 
         # SOURCE LANDINGS
-        strip_landing(canvas, round(x + on_shape.lower, 3), 0.42)
-        strip_landing(canvas, round(x + reach - off_shape.lower, 3), round(top - 0.22, 3))
+        vcas_landing = strip_landing(canvas, round(x + on_shape.lower, 3), 0.42)
+        vkeep_landing = strip_landing(canvas, round(x + reach - off_shape.lower, 3), round(top - 0.22, 3))
 
     # WELL AND TIES
     # One tap in each gap between pairs, inside the thick oxide, under the VCAS rail.
     ties = []
     for x in origins[1:]:
-        left = snap_up(max(round(x - PAIR_PITCH + reach + ACTIV_SPACE, 3), round(x - PAIR_PITCH + reach + implant[2] - activ[2] + PSD_TIE_SPACE, 3)))
+        turned = round(x - PAIR_PITCH + reach, 3)  # the previous P2's origin, the right edge of its diffusion
+        left = snap_up(max(round(turned + ACTIV_SPACE, 3), round(turned - off_implant[0] + PSD_TIE_SPACE, 3)))
         tie = (left, 0.24, round(left + TIE_SIDE[0], 3), round(0.24 + TIE_SIDE[1], 3))
         if tie[2] > round(x + implant[0] - PSD_TIE_SPACE, 3) + 1e-9:
             raise DrawError(f"cascode_gates: no room for a well tap between pairs at {PAIR_PITCH} um")
@@ -332,8 +333,8 @@ def cascode_gates(layout, name="cascode_gates", width=4.0, keep_width=1.0, lengt
     canvas.rect("thickgateox", *well)
 
     # RAILS
-    vcas = canvas.rect("metal2", round(well[0] + 0.2, 3), 0.275, round(well[2] - 0.2, 3), 0.565)
-    vkeep = canvas.rect("metal2", round(well[0] + 0.2, 3), round(top - 0.365, 3), round(well[2] - 0.2, 3), round(top - 0.075, 3))
+    vcas = canvas.rect("metal2", round(well[0] + 0.2, 3), vcas_landing[1], round(well[2] - 0.2, 3), vcas_landing[3])
+    vkeep = canvas.rect("metal2", round(well[0] + 0.2, 3), vkeep_landing[1], round(well[2] - 0.2, 3), vkeep_landing[3])
 
     if labels:
         canvas.label("VCAS", "metal2", (vcas[0], vcas[1], round(vcas[0] + 0.4, 3), vcas[3]))
