@@ -161,13 +161,15 @@ reset
 tran 2p 67.5n 0 20p
 meas tran tail avg i(vsensep) from=6.2n to=67.5n
 let tail = abs(tail)
-set tail_p_low = "$&tail"
+let drift = vecmax(abs(v(dump) - v(cm)))
+set tail_p_low = "$&tail" dump11 = "$&drift"
 alterparam swing=0.3
 reset
 tran 2p 67.5n 0 20p
 meas tran tail avg i(vsensep) from=6.2n to=67.5n
 let tail = abs(tail)
-set tail_p_high = "$&tail"
+let drift = vecmax(abs(v(dump) - v(cm)))
+set tail_p_high = "$&tail" dump12 = "$&drift"
 alterparam swing=0
 alterparam p0=1
 alterparam p1=1
@@ -184,13 +186,15 @@ reset
 tran 2p 67.5n 0 20p
 meas tran tail avg i(vsensen) from=6.2n to=67.5n
 let tail = abs(tail)
-set tail_n_low = "$&tail"
+let drift = vecmax(abs(v(dump) - v(cm)))
+set tail_n_low = "$&tail" dump13 = "$&drift"
 alterparam swing=0.3
 reset
 tran 2p 67.5n 0 20p
 meas tran tail avg i(vsensen) from=6.2n to=67.5n
 let tail = abs(tail)
-set tail_n_high = "$&tail"
+let drift = vecmax(abs(v(dump) - v(cm)))
+set tail_n_high = "$&tail" dump14 = "$&drift"
 
 * FIGURES
 let low = max2(max2($zero_low, $tail_p_low), $tail_n_low)
@@ -206,7 +210,7 @@ let i_zero_mid_pct = 100 * mid / $unit
 let i_zero_high_pct = 100 * high / $unit
 let i_unit_ua = $unit * 1e6
 let vce_max = max2(max2(max2($vce1, $vce2), max2($vce3, $vce4)), max2($vce5, $vce6))
-let dump_mv = 1000 * max2(max2(max2(max2($dump1, $dump2), max2($dump3, $dump4)), max2(max2($dump5, $dump6), max2($dump7, $dump8))), max2($dump9, $dump10))
+let dump_mv = 1000 * max2(max2(max2(max2($dump1, $dump2), max2($dump3, $dump4)), max2(max2($dump5, $dump6), max2($dump7, $dump8))), max2(max2(max2($dump9, $dump10), max2($dump11, $dump12)), max2($dump13, $dump14)))
 let vsw_margin_mv = 1000 * ($vsw - max2(max2($off1, $off2), $off3))
 let vb_col_mv = 1000 * $vbcol
 let cascode_vce_mv = 1000 * min2(min2($cascode1, $cascode2), $cascode3)
