@@ -270,3 +270,7 @@ The cell's own benches and a stand-in study showed the cell as first built missi
      - minor
      - Ideal step integrated exactly
      - tests with the 50% point on and off time points
+   * - Unit cell note set 5 kOhm, 2 pF as the bias lines' limit; switched gates draw each change's charge from VCAS
+     - minor
+     - Stated as one cell's; array lines meet the plan's Bias section
+     - Unit cell note, Bench bias and Ports

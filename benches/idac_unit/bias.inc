@@ -44,9 +44,11 @@ bvnw vnw 0 v = max(0, min(v(vhv), {vnw_below_keep} > 0 ? v(vbrep) + {keep_above}
 bswitch vsw 0 v = {vsw_fixed} > 0 ? {vsw_fixed} : max(v(xrep.upp), v(xrep.upz)) + {vsw_above}
 
 * LINES TO THE CELLS
-* Each line reaches the cells through the output resistance that the bias's followers will have and
-* the line's decoupling. A shift moves the cells off the servo point while the replica, and with it
-* VB and VSW, stays on it. At the default of 0 the cells see the replica's levels.
+* Each line reaches the cells through the output resistance of a follower at about 20 uA and the
+* line's decoupling, the source impedance for one cell. The array's VCAS line, which charges every
+* incoming cascode gate, needs far less (unit cell note, Bench bias). A shift moves the cells off
+* the servo point while the replica, and with it VB and VSW, stays on it. At the default of 0 the
+* cells see the replica's levels.
 vshiftcb vcbline vcbrep {vcb_shift}
 rlinecb vcbline vcb {rline}
 clinecb vcb 0 {cline}

@@ -33,7 +33,7 @@ The gate switches of the cascodes sit in one well on VCAS, the highest of their 
 | SWP, SWN, SWZ | metal3 | Keeper gate lines, the complements of the switch controls |
 | VB | metal2 | npn base line |
 | VCB | metal2 | Base line of the sink cascode |
-| VCAS | metal2 | Gate level of an on cascode, through its gate switch, and the gate switches' well |
+| VCAS | metal2 | Gate level of an on cascode, through its gate switch, and the gate switches' well; supplies the charge of each incoming cascode gate |
 | VKEEP | metal2 | Keeper rail for the off switch-to-cascode nodes, and gate level of an off cascode |
 | VNW | metal2 | Switch n-well rail |
 | VSS | metal1 | Guard rings, substrate, RE return |
@@ -153,10 +153,10 @@ The bias block is not built yet, so the benches carry a bias of their own (bench
 - VKEEP is VB + 0.65 V (keep_above), the rule of the planning runs, held to at most VNW + 0.3 V as the bias's start-up rule asks.
 - VNW is 1.55 V (vnw), inside its window at every corner. With vnw_below_keep set it sits that far below VB + 0.65 V instead, the bottom of the window.
 - VSW is the higher of the replica's two off switch-to-cascode nodes, which its keepers hold at VKEEP, plus 0.3 V.
-- VCB, VCAS and VKEEP each reach the cells through 5 kOhm and 2 pF to ground, the output resistance of an hv nmos follower at about 20 uA (1/gm) and the decoupling of a line. The bias block must deliver each line with no more source impedance than this. A resistor from a source holds VKEEP both ways, sourcing the turn-off charge and sinking the keepers' static return.
+- VCB, VCAS and VKEEP each reach the cells through 5 kOhm and 2 pF to ground, the output resistance of an hv nmos follower at about 20 uA (1/gm) and the decoupling of a line. This is the source impedance for one cell. Every change of state charges one cascode gate from VCAS and empties one into VKEEP, so the array's shared lines must meet the Bias section of the architecture plan instead: VCAS held within 5 mV, at most 0.7 kOhm from the VCAS servo to the farthest cell and 10 Ohm from its decoupling, or about 1 pF in each cell, because twenty gates charging at once draw about 1 mA. A resistor from a source holds VKEEP both ways, sourcing the turn-off charge and sinking the keepers' static return.
 - The control inputs are VDD logic levels, turned into the VSS / VSW swing by an ideal level shifter that stands in for the switch drivers.
 
-The two integrators leak to a DC gain of 100, so each target is held within a few mV (VB - V(col) 98.8 mV to 100.9 mV over the corners). With a gain of 1e4 the operating point of the noise bench was lost at tt and ff_hot. The lines' source impedance hardly moves the figures here. A settle run with 1 Ohm in place of 5 kOhm gave 0.4944 ns at tt and 0.6606 ns at ss_hot, against 0.4947 ns and 0.6606 ns (`signoff sim signoff/idac_unit.toml settle --corner tt,ss_hot --at rline=1`). VCAS and VCB are derived from the replica's VB, not from the cells' VB line, so the cells' own edges do not reach them through the bias. The cell as first built had VCAS follow the cells' VB line, and a second simulation found that alone moved its settle figure by about 10%.
+The two integrators leak to a DC gain of 100, so each target is held within a few mV (VB - V(col) 98.8 mV to 100.9 mV over the corners). With a gain of 1e4 the operating point of the noise bench was lost at tt and ff_hot. On the cell of commit c21e16c, before the cascode gates were switched, the lines' source impedance hardly moved the figures: a settle run with 1 Ohm in place of 5 kOhm gave 0.4944 ns at tt and 0.6606 ns at ss_hot, against 0.4947 ns and 0.6606 ns (`signoff sim signoff/idac_unit.toml settle --corner tt,ss_hot --at rline=1`). That run was not repeated on the current cell, whose VCAS carries the gate charge. VCAS and VCB are derived from the replica's VB, not from the cells' VB line, so the cells' own edges do not reach them through the bias. The cell as first built had VCAS follow the cells' VB line, and a second simulation found that alone moved its settle figure by about 10%.
 
 The replica takes OUTN so that the planted dump_shorted fault, which moves the dump drain onto OUTP, leaves it unharmed.
 
